@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+"""Types out the macro-level benches (macro, access, wakeup, retention, power)."""
+
+import argparse
+import pathlib
+import sys
+
+WORDS = 16
+BITS = 16
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 10.0
+CHECKER = 0x5555
+KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# cycle at which accesses may start after reset: three wake-up steps, a
+# two-flop reset release and one spare
+FIRST_ACCESS_EDGE = 7
+
+
+def edge_ns(index):
+    return FIRST_EDGE_NS + PERIOD_NS * index
+
+
+def checkerboard(word, inverse=False):
+    value = CHECKER if word % 2 == 0 else CHECKER ^ 0xFFFF
+    return value ^ 0xFFFF if inverse else value
+
+
+class Schedule:
+    """Cycle-by-cycle inputs; entry i is what the macro samples at edge i."""
+
+    def __init__(self, edges):
+        self.edges = edges
+        self.ce = [0] * edges
+        self.we = [0] * edges
+        self.addr = [0] * edges
+        self.din = [0] * edges
+        self.sleep = [0] * edges
+        self.reads = []
+
+    def write(self, edge, addr, data):
+        self.ce[edge], self.we[edge] = 1, 1
+        self.addr[edge], self.din[edge] = addr, data
+
+    def read(self, edge, addr, expected):
+        self.ce[edge], self.we[edge] = 1, 0
+        self.addr[edge] = addr
+        self.reads.append((edge, addr, expected))
+
+    def hold_sleep(self, first, last, level):
+        for edge in range(first, min(last, self.edges)):
+            self.sleep[edge] = level
+
+    def levels(self, name):
+        if name == "ce":
+            return self.ce
+        if name == "we":
+            return self.we
+        if name == "sleep":
+            return self.sleep
+        if name.startswith("a"):
+            bit = int(name[1:])
+            return [(value >> bit) & 1 for value in self.addr]
+        bit = int(name[3:])
+        return [(value >> bit) & 1 for value in self.din]
+
+
+def pwl_for_flop(levels):
+    """PWL on a bench flop's D: the level for edge i is set mid-cycle before edge i-1."""
+    points = [(0.0, levels[1] if len(levels) > 1 else 0)]
+    for edge in range(1, len(levels) - 1):
+        nxt = levels[edge + 1]
+        if nxt != points[-1][1]:
+            t = edge_ns(edge) - PERIOD_NS / 2
+            points.append((t, points[-1][1]))
+            points.append((t + 0.1, nxt))
+    text = " ".join(f"{t:g}n {{{level}*vdd}}" for t, level in points)
+    return f"pwl({text})"
+
+
+def header(title, schedule, stop_ns, saves, vddp_ic=0, array=None, step_ns=0.5, reader_cells=False):
+    names = ["ce", "we"] + [f"a{i}" for i in range(4)] + [f"din{i}" for i in range(BITS)] + ["sleep"]
+    lines = [f"* {title} (typed out by benches/generate.py)",
+             ".include cells/column.spice",
+             ".include cells/linestore.spice",
+             f".include {KIT_CELLS}",
+             "",
+             "* supplies; the bench's own flip-flops run from vbench",
+             "vsup vdd 0 {vdd}",
+             "vbench vbench 0 {vdd}",
+             "",
+             "* clock, 50 MHz, 100 ps edges through 50 ohm",
+             f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS:g}n 100p 100p {PERIOD_NS / 2 - 0.1:g}n {PERIOD_NS:g}n)",
+             "rclk clk_src clk 50",
+             "",
+             "* reset, released mid-cycle",
+             "vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})",
+             "rrst rst_src rst_n 1k",
+             "",
+             "* inputs from the pipeline's flip-flops on clk"]
+    for name in names:
+        lines.append(f"vd_{name} d_{name} 0 {pwl_for_flop(schedule.levels(name))}")
+        lines.append(f"xff_{name} clk d_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__dfxtp_1")
+    lines += ["", "* dout loads: 10 fF of wire and the reader's flip-flop, through a 0 V meter"]
+    if not reader_cells:
+        lines.append("* the reader is its D pin, 1.68 fF in the kit's typical Liberty, to keep the run short")
+    for bit in range(BITS):
+        lines.append(f"vm_dout{bit} dout{bit} load{bit} 0")
+        lines.append(f"cw_dout{bit} load{bit} 0 10f")
+        if reader_cells:
+            lines.append(f"xreader{bit} clk load{bit} 0 0 vbench vbench q_reader{bit} sky130_fd_sc_hd__dfxtp_1")
+        else:
+            lines.append(f"c_reader{bit} load{bit} 0 1.68f")
+    ports = ("clk ce we a0 a1 a2 a3 " + " ".join(f"din{i}" for i in range(BITS)) + " "
+             + " ".join(f"dout{i}" for i in range(BITS)) + " sleep rst_n ready vdd 0")
+    lines += ["", "xdut " + ports + " linestore"]
+    if vddp_ic is not None or array is not None:
+        lines += ["", "* initial state"]
+    if vddp_ic is not None:
+        lines.append(f".ic v(xdut.vddp)={vddp_ic}")
+    if array is not None:
+        for word, value in enumerate(array):
+            for bit in range(BITS):
+                one = (value >> bit) & 1
+                lines.append(f".ic v(xdut.xcol{bit}.xcell{word}.q)={{{one}*vdd}} "
+                             f"v(xdut.xcol{bit}.xcell{word}.qb)={{{1 - one}*vdd}}")
+    # bypass skips devices whose terminals have not moved: a third off the run time
+    lines += ["", ".option klu bypass=1", "", ".control", "set num_threads=1",
+              "save " + " ".join(["clk", "vdd", "sleep"] + [f"dout{bit}" for bit in range(BITS)] + saves),
+              f"tran {step_ns:g}n {stop_ns:g}n", "let half = v(vdd)[0]/2", "set halfv = $&half"]
+    return lines
+
+
+def read_check(schedule, sample_offset_ns=PERIOD_NS - 0.5):
+    """Counts matching bits of every read, sampled just before the next edge."""
+    lines = ["let matched = 0"]
+    for edge, _addr, expected in schedule.reads:
+        t = edge_ns(edge) + sample_offset_ns
+        for bit in range(BITS):
+            name = f"r{edge}b{bit}"
+            lines.append(f"meas tran {name} find v(dout{bit}) at={t:g}n")
+            test = "gt" if (expected >> bit) & 1 else "lt"
+            lines.append(f"let matched = matched + ({name} {test} half)")
+    lines.append(f"let bit_errors = {len(schedule.reads) * BITS} - matched")
+    lines.append("print bit_errors")
+    return lines
+
+
+def macro():
+    """Store and return: checkerboard and its inverse, every word, at 50 MHz."""
+    edge = FIRST_ACCESS_EDGE
+    schedule = Schedule(FIRST_ACCESS_EDGE + 4 * WORDS + 2)
+    for inverse in (False, True):
+        for word in range(WORDS):
+            schedule.write(edge, word, checkerboard(word, inverse))
+            edge += 1
+        for word in range(WORDS):
+            schedule.read(edge, word, checkerboard(word, inverse))
+            edge += 1
+    stop = edge_ns(edge) + 1
+    lines = header("store and return, checkerboard and inverse, 50 MHz", schedule, stop, [],
+                   array=[checkerboard(word, True) for word in range(WORDS)])
+    lines += read_check(schedule)
+    return lines + [".endc", ".end"]
+
+
+def access_lines(schedule, edges):
+    """Access time to the last dout bit within 10% of its rail, and bitline split at sae."""
+    lines = ["let lowv = v(vdd)[0]*0.1", "set lowvv = $&lowv",
+             "let highv = v(vdd)[0]*0.9", "set highvv = $&highv",
+             "let access = 0", "let split = 10"]
+    for bit in range(BITS):
+        lines.append(f"let split{bit} = abs(v(xdut.xcol{bit}.bl) - v(xdut.xcol{bit}.blb))")
+    for edge, _addr, expected in edges:
+        t0 = edge_ns(edge)
+        lines.append(f"meas tran clk{edge} when v(clk)=$halfv rise=1 td={t0 - 1:g}n")
+        lines.append(f"meas tran sae{edge} when v(xdut.sae)=$halfv rise=1 td={t0 - 1:g}n")
+        lines.append(f"let tsae = sae{edge}")
+        lines.append("set tsaev = $&tsae")
+        for bit in range(BITS):
+            rising = (expected >> bit) & 1
+            level, edge_kind = ("$highvv", "rise") if rising else ("$lowvv", "fall")
+            name = f"t{edge}b{bit}"
+            lines.append(f"meas tran {name} when v(dout{bit})={level} {edge_kind}=1 td={t0 - 1:g}n")
+            lines.append(f"let access = (access + ({name} - clk{edge}) + abs(access - ({name} - clk{edge})))/2")
+            lines.append(f"meas tran s{edge}b{bit} find split{bit} at=$tsaev")
+            lines.append(f"let split = (split + s{edge}b{bit} - abs(split - s{edge}b{bit}))/2")
+    lines += ["let access_ns = access*1e9", "let bitline_split_mv = split*1e3",
+              "print access_ns bitline_split_mv"]
+    return lines
+
+
+def access():
+    """Read access: two words whose every bit differs, read alternately."""
+    first = FIRST_ACCESS_EDGE
+    schedule = Schedule(first + 8)
+    schedule.write(first, 1, CHECKER)
+    schedule.write(first + 1, 2, CHECKER ^ 0xFFFF)
+    schedule.read(first + 2, 1, CHECKER)
+    schedule.read(first + 3, 2, CHECKER ^ 0xFFFF)
+    schedule.read(first + 4, 1, CHECKER)
+    stop = edge_ns(first + 5) + 1
+    saves = ["xdut.sae"] + [f"xdut.xcol{bit}.{line}" for bit in range(BITS) for line in ("bl", "blb")]
+    lines = header("read access and bitline split", schedule, stop, saves,
+                   array=[checkerboard(word) for word in range(WORDS)], step_ns=0.1, reader_cells=True)
+    lines += read_check(schedule)
+    lines += access_lines(schedule, schedule.reads[1:])
+    return lines + [".endc", ".end"]
+
+
+WAKE_WORD = 3
+WAKE_DATA = 0xA5A5
+WAKE_SLEEP_EDGE = 4
+
+
+def wakeup():
+    """Wake-up from a discharged vddp to the first correct read."""
+    schedule = Schedule(WAKE_SLEEP_EDGE + 10)
+    schedule.hold_sleep(0, WAKE_SLEEP_EDGE + 1, 1)
+    for edge in range(1, schedule.edges):
+        schedule.ce[edge], schedule.addr[edge] = 1, WAKE_WORD
+    array = [checkerboard(word) for word in range(WORDS)]
+    array[WAKE_WORD] = WAKE_DATA
+    stop = edge_ns(WAKE_SLEEP_EDGE + 8)
+    lines = header("wake-up from power-down to the first correct read", schedule, stop, [],
+                   array=array, step_ns=0.25)
+    t_release = edge_ns(WAKE_SLEEP_EDGE)
+    lines += ["let highv = v(vdd)[0]*0.9", "set highvv = $&highv",
+              f"meas tran sleep_fall when v(sleep)=$halfv fall=1 td={t_release - 1:g}n",
+              "let last = 0"]
+    for bit in range(BITS):
+        if (WAKE_DATA >> bit) & 1:
+            lines.append(f"meas tran w{bit} when v(dout{bit})=$highvv rise=1 td={t_release - 1:g}n")
+            lines.append(f"let last = (last + w{bit} + abs(last - w{bit}))/2")
+    lines += ["let wake_ns = (last - sleep_fall)*1e9", "print wake_ns", "let matched = 0"]
+    for bit in range(BITS):
+        test = "gt" if (WAKE_DATA >> bit) & 1 else "lt"
+        lines.append(f"meas tran e{bit} find v(dout{bit}) at={stop - 0.5:g}n")
+        lines.append(f"let matched = matched + (e{bit} {test} half)")
+    lines += [f"let wake_bit_errors = {BITS} - matched", "print wake_bit_errors"]
+    return lines + [".endc", ".end"]
+
+
+RETENTION_SLEEP_EDGE = FIRST_ACCESS_EDGE + 1
+RETENTION_DOWN_CYCLES = 250
+
+
+def retention():
+    """Power-down current with clk running, and the data read back after it."""
+    down = RETENTION_SLEEP_EDGE
+    up = down + RETENTION_DOWN_CYCLES
+    schedule = Schedule(up + FIRST_ACCESS_EDGE + WORDS + 2)
+    array = [checkerboard(word) for word in range(WORDS)]
+    schedule.hold_sleep(down, up, 1)
+    # read accepted at the edge where sleep is first sampled
+    schedule.read(down, 5, array[5])
+    edge = up + 4
+    for word in range(WORDS):
+        schedule.read(edge, word, array[word])
+        edge += 1
+    stop = edge_ns(edge) + 1
+    lines = header("retention: power-down current and read-back", schedule, stop,
+                   ["vsup#branch", "xdut.vddp"], array=array)
+    # the first read is sampled just before the edge at which iso rises
+    lines += read_check(schedule)
+    t_end = edge_ns(up) - 1
+    lines += [f"meas tran ivdd avg i(vsup) from={t_end - 1000:g}n to={t_end:g}n",
+              "let standby_ua = -ivdd*1e6",
+              f"meas tran vddp_end find v(xdut.vddp) at={t_end:g}n",
+              "print standby_ua vddp_end"]
+    return lines + [".endc", ".end"]
+
+
+POWER_CYCLES = 16
+
+
+def power():
+    """Average supply power, alternating write and read, every dout bit toggling."""
+    first = FIRST_ACCESS_EDGE
+    schedule = Schedule(first + POWER_CYCLES + 3)
+    edge = first
+    for pair in range(POWER_CYCLES // 2):
+        word = pair % 2
+        data = CHECKER if (pair // 2) % 2 == 0 else CHECKER ^ 0xFFFF
+        data ^= 0xFFFF if word else 0
+        schedule.write(edge, word, data)
+        schedule.read(edge + 1, word, data)
+        edge += 2
+    start, stop = edge_ns(first), edge_ns(first + POWER_CYCLES)
+    saves = ["vsup#branch"] + [f"vm_dout{bit}#branch" for bit in range(BITS)]
+    lines = header("average supply power, alternating read and write", schedule, stop + 1, saves,
+                   array=[checkerboard(word) for word in range(WORDS)], step_ns=0.25)
+    lines += read_check(schedule)
+    lines += [f"meas tran ivdd avg i(vsup) from={start:g}n to={stop:g}n", "let qload = 0"]
+    for bit in range(BITS):
+        lines.append(f"let ipos{bit} = (i(vm_dout{bit}) + abs(i(vm_dout{bit})))/2")
+        lines.append(f"meas tran q{bit} integ ipos{bit} from={start:g}n to={stop:g}n")
+        lines.append(f"let qload = qload + q{bit}")
+    lines += [f"let power_uw = (-ivdd - qload/{(stop - start) * 1e-9:g})*v(vdd)[0]*1e6",
+              "print power_uw"]
+    return lines + [".endc", ".end"]
+
+
+BENCHES = {"macro": macro, "access": access, "wakeup": wakeup,
+           "retention": retention, "power": power}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(pathlib.Path(__file__).parent))
+    parser.add_argument("names", nargs="*", default=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    for name in args.names:
+        if name not in BENCHES:
+            sys.exit(f"unknown bench {name}")
+        text = "\n".join(BENCHES[name]()) + "\n"
+        pathlib.Path(args.out, f"{name}.sp").write_text(text)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,45 @@
+import pytest
+
+from sizing import area, optimise
+
+
+def test_drawn_cell_is_2p8_by_4p0():
+    assert area.cell_size(0.84, 0.15, 0.42, 0.15, 0.42, 0.5) == pytest.approx((2.8, 4.0))
+
+
+def test_area_follows_each_size():
+    base = (0.84, 0.15, 0.42, 0.15, 0.42, 0.5)
+    assert area.cell_area(*base) == pytest.approx(11.2)
+    wider = (1.84, 0.15, 0.42, 0.15, 0.42, 0.5)
+    assert area.cell_size(*wider)[0] == pytest.approx(4.8)
+    longer = (0.84, 0.15, 0.42, 0.15, 0.42, 1.0)
+    assert area.cell_size(*longer)[1] == pytest.approx(4.2)
+    sense = (2.0, 0.3, 1.0, 1.0, 0.15, 2.0, 0.42, 0.15)
+    bigger = (4.0, 0.3, 1.0, 1.0, 0.15, 2.0, 0.42, 0.15)
+    assert area.sense_area(*bigger) - area.sense_area(*sense) == pytest.approx(2 * 2 * 2.0 * 1.2)
+
+
+def test_every_feasible_point_beats_every_infeasible_one():
+    met = {"a": {"violation": 0.0}}
+    missed = {"a": {"violation": 0.01}}
+    ceiling = 30.0
+    assert optimise.penalised(29.0, met, ceiling) == 29.0
+    assert optimise.penalised(5.0, missed, ceiling) > ceiling
+    worse = {"a": {"violation": 0.2}}
+    assert optimise.penalised(5.0, worse, ceiling) > optimise.penalised(5.0, missed, ceiling)
+
+
+def test_violation_sign():
+    by_corner = {"tt": {"sa_offset_sigma_mv": 15.0, "sa_offset_worst_mv": 50.0, "sa_decision_ps": 100.0},
+                 "ss_cold": {"sa_offset_sigma_mv": 9.0, "sa_offset_worst_mv": 70.0, "sa_decision_ps": 600.0}}
+    checks = optimise.violations(by_corner, optimise.SENSE_LIMITS)
+    assert checks["offset_sigma"]["corner"] == "tt"
+    assert checks["offset_sigma"]["violation"] == pytest.approx(3 / 12)
+    assert checks["offset_worst"]["corner"] == "ss_cold"
+    assert checks["offset_worst"]["violation"] == pytest.approx(10 / 60)
+    assert checks["decision_time"]["corner"] == "ss_cold"
+    assert checks["decision_time"]["violation"] == pytest.approx(100 / 500)
+
+
+def test_snap_to_grid():
+    assert optimise.snap([0.4249, 0.151, 1.005]) == (0.42, 0.15, 1.0)

@@ -1,0 +1,45 @@
+from pathlib import Path
+
+import pytest
+
+from sizing import corners, decks, parse
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(FileNotFoundError):
+        corners.model_library("nokit")
+    with pytest.raises(FileNotFoundError):
+        decks.cell_deck(corners.CORNERS[0], [(0.84, 0.15, 0.42, 0.15, 0.42, 0.5)], kit="nokit")
+
+
+def test_unknown_kit_output_fails():
+    text = (CASES / "nokit.log").read_text()
+    with pytest.raises(parse.SimulationError):
+        parse.candidates(text, 1)
+
+
+def test_corners_as_specified():
+    table = {c.name: (c.process, c.vdd, c.temp, c.write_only) for c in corners.ALL_POINTS}
+    assert table == {
+        "tt": ("tt", 1.80, 27, False),
+        "ss_cold": ("ss", 1.62, -40, False),
+        "ff_hot": ("ff", 1.98, 125, False),
+        "sf_cold": ("sf", 1.62, -40, False),
+        "fs_hot": ("fs", 1.62, 125, False),
+        "fs_cold": ("fs", 1.62, -40, True),
+    }
+
+
+def test_deck_uses_mismatch_section_and_one_thread(tmp_path):
+    root = tmp_path / "pdk"
+    library = root / "fakekit" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text("")
+    corner = corners.corner_by_name("sf_cold")
+    deck = decks.cell_deck(corner, [(0.84, 0.15, 0.42, 0.15, 0.42, 0.5)], seed=5,
+                           kit="fakekit", root=root)
+    assert f".lib {library} sf_mm" in deck
+    assert ".option seed=5" in deck and ".temp -40" in deck
+    assert "set num_threads=1" in deck

@@ -1,0 +1,76 @@
+# achroma-linestore
+
+achroma-linestore is a 16-word by 16-bit 6T SRAM hard macro on SKY130 for a monochrome image-sensor chip. It holds the defect-pixel table that the readout pipeline reads on every row, so it must read within 5 ns from 1.62 V to 1.98 V and from -40 C to 125 C. Between frames it gates its periphery supply while the array keeps its data on the always-on supply.
+
+The circuits are hand-written SPICE on the kit's nfet_01v8 and pfet_01v8. The power sequencer is SystemVerilog, synthesised to sky130_fd_sc_hd and simulated on the kit's cell transistors inside the macro. Cell ratios and the sense amplifier's devices come from automatic characterization: figures measured in ngspice .control blocks at all five corners, and a differential-evolution optimizer over the worst-corner figures (sizing/).
+
+## Block diagram
+
+```
+            clk sleep rst_n                          ce we addr din
+                 |                                        |
+          +------v------+  pclk  +------------------------v------+
+          |  sequencer  |------->| control: input latches, access|
+          | (vdd, kit   |        | latch, pre_n wl_en we_en sae ld|
+          |  cells)     |        +---+-----------+-----------+----+
+          +--+---+---+--+            |wl_en      |pre_n      |sae, ld
+  hdr_small_n|   |   |iso,clamp,     |           |we_en      |
+  hdr_large_n|   |   |hold_n,        v           v           v
+          +--v-+ |   |periph_rst +--------+  +-----------------------------+
+  vdd --->|head| |   |           |  row   |  | 16 columns: 16 bitcells,    |
+          | er |-+-> vddp        |decoder |->| precharge, bitline hold,    |
+          +----+     |           +--------+wl| write driver, StrongARM     |
+                     |           +--------+  | sense amplifier             |
+                     +---------->| clamps |  +--------------+--------------+
+                                 +--------+                 | q
+                                 +--------+  rtrip          v
+                                 | replica|------> sae  +---------+
+                                 | column |             | output  |--> dout
+                                 +--------+             | latches,|
+                                                        | iso gate|
+                                                        +---------+
+```
+
+The array, precharge, bitline hold, clamps, sequencer and isolation gates are on `vdd`. Decoder, control, write drivers, sense amplifiers and output latches are on `vddp`, which the header switches off in power-down. Every n-well is tied to `vdd`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | input | clock, 50 MHz, access on the rising edge |
+| `ce` | input | access enable, sampled at the rising edge |
+| `we` | input | 1 writes, 0 reads |
+| `addr[3:0]` | input | word address (`a0` to `a3`) |
+| `din[15:0]` | input | write data |
+| `dout[15:0]` | output | read data, held until the next read, 0 after wake-up and while isolated |
+| `sleep` | input | 1 requests power-down, synchronous to `clk` |
+| `rst_n` | input | sequencer reset, asserted asynchronously; the driver must release it synchronously to `clk` |
+| `ready` | output | 1 while accesses are accepted |
+| `vdd`, `vss` | supply | always-on supply 1.62 V to 1.98 V, ground |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands:
+
+- `make` runs the main job, the store-and-return bench at the typical corner (`signoff sim signoff/linestore.toml macro --corner tt`).
+- `make check` builds the sequencer netlist, checks the generated benches, runs the tests and then `signoff run` on every configuration in signoff/.
+
+The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice, Yosys, Icarus Verilog and the sky130A kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on signoff/pending, with its reason.
+
+Python packages (numpy, scipy, pytest, matplotlib) are installed from PyPI by .ci/run.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block, and the top level (linestore.spice) |
+| rtl/ | the sequencer, its synthesis script and the script that types out its SPICE netlist |
+| benches/ | ngspice decks; the macro-level ones are typed out by benches/generate.py |
+| sizing/ | the characterization and sizing tool, and the chosen sizes (chosen.json) |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests; tests/cases holds inputs written here, tests/faults the planted faults |
+| doc/ | design review, failures met during design, budgets |
