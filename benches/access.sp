@@ -485,8 +485,6 @@ let lowv = v(vdd)[0]*0.1
 set lowvv = $&lowv
 let highv = v(vdd)[0]*0.9
 set highvv = $&highv
-let access = 0
-let split = 10
 let split0 = abs(v(xdut.xcol0.bl) - v(xdut.xcol0.blb))
 let split1 = abs(v(xdut.xcol1.bl) - v(xdut.xcol1.blb))
 let split2 = abs(v(xdut.xcol2.bl) - v(xdut.xcol2.blb))
@@ -504,143 +502,137 @@ let split13 = abs(v(xdut.xcol13.bl) - v(xdut.xcol13.blb))
 let split14 = abs(v(xdut.xcol14.bl) - v(xdut.xcol14.blb))
 let split15 = abs(v(xdut.xcol15.bl) - v(xdut.xcol15.blb))
 meas tran clk10 when v(clk)=$halfv rise=1 td=209n
-meas tran sae10 when v(xdut.sae)=$halfv rise=1 td=209n
-let tsae = sae10
-set tsaev = $&tsae
 meas tran t10b0 when v(dout0)=$lowvv fall=1 td=209n
-let access = (access + (t10b0 - clk10) + abs(access - (t10b0 - clk10)))/2
-meas tran s10b0 find split0 at=$tsaev
-let split = (split + s10b0 - abs(split - s10b0))/2
+let latest10b0 = (t10b0 - clk10)
+meas tran s10b0 find split0 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b0 = s10b0
 meas tran t10b1 when v(dout1)=$highvv rise=1 td=209n
-let access = (access + (t10b1 - clk10) + abs(access - (t10b1 - clk10)))/2
-meas tran s10b1 find split1 at=$tsaev
-let split = (split + s10b1 - abs(split - s10b1))/2
+let latest10b1 = (latest10b0 + (t10b1 - clk10) + abs(latest10b0 - (t10b1 - clk10)))/2
+meas tran s10b1 find split1 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b1 = (least10b0 + s10b1 - abs(least10b0 - s10b1))/2
 meas tran t10b2 when v(dout2)=$lowvv fall=1 td=209n
-let access = (access + (t10b2 - clk10) + abs(access - (t10b2 - clk10)))/2
-meas tran s10b2 find split2 at=$tsaev
-let split = (split + s10b2 - abs(split - s10b2))/2
+let latest10b2 = (latest10b1 + (t10b2 - clk10) + abs(latest10b1 - (t10b2 - clk10)))/2
+meas tran s10b2 find split2 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b2 = (least10b1 + s10b2 - abs(least10b1 - s10b2))/2
 meas tran t10b3 when v(dout3)=$highvv rise=1 td=209n
-let access = (access + (t10b3 - clk10) + abs(access - (t10b3 - clk10)))/2
-meas tran s10b3 find split3 at=$tsaev
-let split = (split + s10b3 - abs(split - s10b3))/2
+let latest10b3 = (latest10b2 + (t10b3 - clk10) + abs(latest10b2 - (t10b3 - clk10)))/2
+meas tran s10b3 find split3 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b3 = (least10b2 + s10b3 - abs(least10b2 - s10b3))/2
 meas tran t10b4 when v(dout4)=$lowvv fall=1 td=209n
-let access = (access + (t10b4 - clk10) + abs(access - (t10b4 - clk10)))/2
-meas tran s10b4 find split4 at=$tsaev
-let split = (split + s10b4 - abs(split - s10b4))/2
+let latest10b4 = (latest10b3 + (t10b4 - clk10) + abs(latest10b3 - (t10b4 - clk10)))/2
+meas tran s10b4 find split4 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b4 = (least10b3 + s10b4 - abs(least10b3 - s10b4))/2
 meas tran t10b5 when v(dout5)=$highvv rise=1 td=209n
-let access = (access + (t10b5 - clk10) + abs(access - (t10b5 - clk10)))/2
-meas tran s10b5 find split5 at=$tsaev
-let split = (split + s10b5 - abs(split - s10b5))/2
+let latest10b5 = (latest10b4 + (t10b5 - clk10) + abs(latest10b4 - (t10b5 - clk10)))/2
+meas tran s10b5 find split5 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b5 = (least10b4 + s10b5 - abs(least10b4 - s10b5))/2
 meas tran t10b6 when v(dout6)=$lowvv fall=1 td=209n
-let access = (access + (t10b6 - clk10) + abs(access - (t10b6 - clk10)))/2
-meas tran s10b6 find split6 at=$tsaev
-let split = (split + s10b6 - abs(split - s10b6))/2
+let latest10b6 = (latest10b5 + (t10b6 - clk10) + abs(latest10b5 - (t10b6 - clk10)))/2
+meas tran s10b6 find split6 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b6 = (least10b5 + s10b6 - abs(least10b5 - s10b6))/2
 meas tran t10b7 when v(dout7)=$highvv rise=1 td=209n
-let access = (access + (t10b7 - clk10) + abs(access - (t10b7 - clk10)))/2
-meas tran s10b7 find split7 at=$tsaev
-let split = (split + s10b7 - abs(split - s10b7))/2
+let latest10b7 = (latest10b6 + (t10b7 - clk10) + abs(latest10b6 - (t10b7 - clk10)))/2
+meas tran s10b7 find split7 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b7 = (least10b6 + s10b7 - abs(least10b6 - s10b7))/2
 meas tran t10b8 when v(dout8)=$lowvv fall=1 td=209n
-let access = (access + (t10b8 - clk10) + abs(access - (t10b8 - clk10)))/2
-meas tran s10b8 find split8 at=$tsaev
-let split = (split + s10b8 - abs(split - s10b8))/2
+let latest10b8 = (latest10b7 + (t10b8 - clk10) + abs(latest10b7 - (t10b8 - clk10)))/2
+meas tran s10b8 find split8 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b8 = (least10b7 + s10b8 - abs(least10b7 - s10b8))/2
 meas tran t10b9 when v(dout9)=$highvv rise=1 td=209n
-let access = (access + (t10b9 - clk10) + abs(access - (t10b9 - clk10)))/2
-meas tran s10b9 find split9 at=$tsaev
-let split = (split + s10b9 - abs(split - s10b9))/2
+let latest10b9 = (latest10b8 + (t10b9 - clk10) + abs(latest10b8 - (t10b9 - clk10)))/2
+meas tran s10b9 find split9 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b9 = (least10b8 + s10b9 - abs(least10b8 - s10b9))/2
 meas tran t10b10 when v(dout10)=$lowvv fall=1 td=209n
-let access = (access + (t10b10 - clk10) + abs(access - (t10b10 - clk10)))/2
-meas tran s10b10 find split10 at=$tsaev
-let split = (split + s10b10 - abs(split - s10b10))/2
+let latest10b10 = (latest10b9 + (t10b10 - clk10) + abs(latest10b9 - (t10b10 - clk10)))/2
+meas tran s10b10 find split10 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b10 = (least10b9 + s10b10 - abs(least10b9 - s10b10))/2
 meas tran t10b11 when v(dout11)=$highvv rise=1 td=209n
-let access = (access + (t10b11 - clk10) + abs(access - (t10b11 - clk10)))/2
-meas tran s10b11 find split11 at=$tsaev
-let split = (split + s10b11 - abs(split - s10b11))/2
+let latest10b11 = (latest10b10 + (t10b11 - clk10) + abs(latest10b10 - (t10b11 - clk10)))/2
+meas tran s10b11 find split11 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b11 = (least10b10 + s10b11 - abs(least10b10 - s10b11))/2
 meas tran t10b12 when v(dout12)=$lowvv fall=1 td=209n
-let access = (access + (t10b12 - clk10) + abs(access - (t10b12 - clk10)))/2
-meas tran s10b12 find split12 at=$tsaev
-let split = (split + s10b12 - abs(split - s10b12))/2
+let latest10b12 = (latest10b11 + (t10b12 - clk10) + abs(latest10b11 - (t10b12 - clk10)))/2
+meas tran s10b12 find split12 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b12 = (least10b11 + s10b12 - abs(least10b11 - s10b12))/2
 meas tran t10b13 when v(dout13)=$highvv rise=1 td=209n
-let access = (access + (t10b13 - clk10) + abs(access - (t10b13 - clk10)))/2
-meas tran s10b13 find split13 at=$tsaev
-let split = (split + s10b13 - abs(split - s10b13))/2
+let latest10b13 = (latest10b12 + (t10b13 - clk10) + abs(latest10b12 - (t10b13 - clk10)))/2
+meas tran s10b13 find split13 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b13 = (least10b12 + s10b13 - abs(least10b12 - s10b13))/2
 meas tran t10b14 when v(dout14)=$lowvv fall=1 td=209n
-let access = (access + (t10b14 - clk10) + abs(access - (t10b14 - clk10)))/2
-meas tran s10b14 find split14 at=$tsaev
-let split = (split + s10b14 - abs(split - s10b14))/2
+let latest10b14 = (latest10b13 + (t10b14 - clk10) + abs(latest10b13 - (t10b14 - clk10)))/2
+meas tran s10b14 find split14 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b14 = (least10b13 + s10b14 - abs(least10b13 - s10b14))/2
 meas tran t10b15 when v(dout15)=$highvv rise=1 td=209n
-let access = (access + (t10b15 - clk10) + abs(access - (t10b15 - clk10)))/2
-meas tran s10b15 find split15 at=$tsaev
-let split = (split + s10b15 - abs(split - s10b15))/2
+let latest10b15 = (latest10b14 + (t10b15 - clk10) + abs(latest10b14 - (t10b15 - clk10)))/2
+meas tran s10b15 find split15 when v(xdut.sae)=$halfv rise=1 td=209n to=230n
+let least10b15 = (least10b14 + s10b15 - abs(least10b14 - s10b15))/2
 meas tran clk11 when v(clk)=$halfv rise=1 td=229n
-meas tran sae11 when v(xdut.sae)=$halfv rise=1 td=229n
-let tsae = sae11
-set tsaev = $&tsae
 meas tran t11b0 when v(dout0)=$highvv rise=1 td=229n
-let access = (access + (t11b0 - clk11) + abs(access - (t11b0 - clk11)))/2
-meas tran s11b0 find split0 at=$tsaev
-let split = (split + s11b0 - abs(split - s11b0))/2
+let latest11b0 = (latest10b15 + (t11b0 - clk11) + abs(latest10b15 - (t11b0 - clk11)))/2
+meas tran s11b0 find split0 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b0 = (least10b15 + s11b0 - abs(least10b15 - s11b0))/2
 meas tran t11b1 when v(dout1)=$lowvv fall=1 td=229n
-let access = (access + (t11b1 - clk11) + abs(access - (t11b1 - clk11)))/2
-meas tran s11b1 find split1 at=$tsaev
-let split = (split + s11b1 - abs(split - s11b1))/2
+let latest11b1 = (latest11b0 + (t11b1 - clk11) + abs(latest11b0 - (t11b1 - clk11)))/2
+meas tran s11b1 find split1 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b1 = (least11b0 + s11b1 - abs(least11b0 - s11b1))/2
 meas tran t11b2 when v(dout2)=$highvv rise=1 td=229n
-let access = (access + (t11b2 - clk11) + abs(access - (t11b2 - clk11)))/2
-meas tran s11b2 find split2 at=$tsaev
-let split = (split + s11b2 - abs(split - s11b2))/2
+let latest11b2 = (latest11b1 + (t11b2 - clk11) + abs(latest11b1 - (t11b2 - clk11)))/2
+meas tran s11b2 find split2 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b2 = (least11b1 + s11b2 - abs(least11b1 - s11b2))/2
 meas tran t11b3 when v(dout3)=$lowvv fall=1 td=229n
-let access = (access + (t11b3 - clk11) + abs(access - (t11b3 - clk11)))/2
-meas tran s11b3 find split3 at=$tsaev
-let split = (split + s11b3 - abs(split - s11b3))/2
+let latest11b3 = (latest11b2 + (t11b3 - clk11) + abs(latest11b2 - (t11b3 - clk11)))/2
+meas tran s11b3 find split3 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b3 = (least11b2 + s11b3 - abs(least11b2 - s11b3))/2
 meas tran t11b4 when v(dout4)=$highvv rise=1 td=229n
-let access = (access + (t11b4 - clk11) + abs(access - (t11b4 - clk11)))/2
-meas tran s11b4 find split4 at=$tsaev
-let split = (split + s11b4 - abs(split - s11b4))/2
+let latest11b4 = (latest11b3 + (t11b4 - clk11) + abs(latest11b3 - (t11b4 - clk11)))/2
+meas tran s11b4 find split4 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b4 = (least11b3 + s11b4 - abs(least11b3 - s11b4))/2
 meas tran t11b5 when v(dout5)=$lowvv fall=1 td=229n
-let access = (access + (t11b5 - clk11) + abs(access - (t11b5 - clk11)))/2
-meas tran s11b5 find split5 at=$tsaev
-let split = (split + s11b5 - abs(split - s11b5))/2
+let latest11b5 = (latest11b4 + (t11b5 - clk11) + abs(latest11b4 - (t11b5 - clk11)))/2
+meas tran s11b5 find split5 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b5 = (least11b4 + s11b5 - abs(least11b4 - s11b5))/2
 meas tran t11b6 when v(dout6)=$highvv rise=1 td=229n
-let access = (access + (t11b6 - clk11) + abs(access - (t11b6 - clk11)))/2
-meas tran s11b6 find split6 at=$tsaev
-let split = (split + s11b6 - abs(split - s11b6))/2
+let latest11b6 = (latest11b5 + (t11b6 - clk11) + abs(latest11b5 - (t11b6 - clk11)))/2
+meas tran s11b6 find split6 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b6 = (least11b5 + s11b6 - abs(least11b5 - s11b6))/2
 meas tran t11b7 when v(dout7)=$lowvv fall=1 td=229n
-let access = (access + (t11b7 - clk11) + abs(access - (t11b7 - clk11)))/2
-meas tran s11b7 find split7 at=$tsaev
-let split = (split + s11b7 - abs(split - s11b7))/2
+let latest11b7 = (latest11b6 + (t11b7 - clk11) + abs(latest11b6 - (t11b7 - clk11)))/2
+meas tran s11b7 find split7 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b7 = (least11b6 + s11b7 - abs(least11b6 - s11b7))/2
 meas tran t11b8 when v(dout8)=$highvv rise=1 td=229n
-let access = (access + (t11b8 - clk11) + abs(access - (t11b8 - clk11)))/2
-meas tran s11b8 find split8 at=$tsaev
-let split = (split + s11b8 - abs(split - s11b8))/2
+let latest11b8 = (latest11b7 + (t11b8 - clk11) + abs(latest11b7 - (t11b8 - clk11)))/2
+meas tran s11b8 find split8 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b8 = (least11b7 + s11b8 - abs(least11b7 - s11b8))/2
 meas tran t11b9 when v(dout9)=$lowvv fall=1 td=229n
-let access = (access + (t11b9 - clk11) + abs(access - (t11b9 - clk11)))/2
-meas tran s11b9 find split9 at=$tsaev
-let split = (split + s11b9 - abs(split - s11b9))/2
+let latest11b9 = (latest11b8 + (t11b9 - clk11) + abs(latest11b8 - (t11b9 - clk11)))/2
+meas tran s11b9 find split9 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b9 = (least11b8 + s11b9 - abs(least11b8 - s11b9))/2
 meas tran t11b10 when v(dout10)=$highvv rise=1 td=229n
-let access = (access + (t11b10 - clk11) + abs(access - (t11b10 - clk11)))/2
-meas tran s11b10 find split10 at=$tsaev
-let split = (split + s11b10 - abs(split - s11b10))/2
+let latest11b10 = (latest11b9 + (t11b10 - clk11) + abs(latest11b9 - (t11b10 - clk11)))/2
+meas tran s11b10 find split10 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b10 = (least11b9 + s11b10 - abs(least11b9 - s11b10))/2
 meas tran t11b11 when v(dout11)=$lowvv fall=1 td=229n
-let access = (access + (t11b11 - clk11) + abs(access - (t11b11 - clk11)))/2
-meas tran s11b11 find split11 at=$tsaev
-let split = (split + s11b11 - abs(split - s11b11))/2
+let latest11b11 = (latest11b10 + (t11b11 - clk11) + abs(latest11b10 - (t11b11 - clk11)))/2
+meas tran s11b11 find split11 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b11 = (least11b10 + s11b11 - abs(least11b10 - s11b11))/2
 meas tran t11b12 when v(dout12)=$highvv rise=1 td=229n
-let access = (access + (t11b12 - clk11) + abs(access - (t11b12 - clk11)))/2
-meas tran s11b12 find split12 at=$tsaev
-let split = (split + s11b12 - abs(split - s11b12))/2
+let latest11b12 = (latest11b11 + (t11b12 - clk11) + abs(latest11b11 - (t11b12 - clk11)))/2
+meas tran s11b12 find split12 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b12 = (least11b11 + s11b12 - abs(least11b11 - s11b12))/2
 meas tran t11b13 when v(dout13)=$lowvv fall=1 td=229n
-let access = (access + (t11b13 - clk11) + abs(access - (t11b13 - clk11)))/2
-meas tran s11b13 find split13 at=$tsaev
-let split = (split + s11b13 - abs(split - s11b13))/2
+let latest11b13 = (latest11b12 + (t11b13 - clk11) + abs(latest11b12 - (t11b13 - clk11)))/2
+meas tran s11b13 find split13 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b13 = (least11b12 + s11b13 - abs(least11b12 - s11b13))/2
 meas tran t11b14 when v(dout14)=$highvv rise=1 td=229n
-let access = (access + (t11b14 - clk11) + abs(access - (t11b14 - clk11)))/2
-meas tran s11b14 find split14 at=$tsaev
-let split = (split + s11b14 - abs(split - s11b14))/2
+let latest11b14 = (latest11b13 + (t11b14 - clk11) + abs(latest11b13 - (t11b14 - clk11)))/2
+meas tran s11b14 find split14 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b14 = (least11b13 + s11b14 - abs(least11b13 - s11b14))/2
 meas tran t11b15 when v(dout15)=$lowvv fall=1 td=229n
-let access = (access + (t11b15 - clk11) + abs(access - (t11b15 - clk11)))/2
-meas tran s11b15 find split15 at=$tsaev
-let split = (split + s11b15 - abs(split - s11b15))/2
-let access_ns = access*1e9
-let bitline_split_mv = split*1e3
+let latest11b15 = (latest11b14 + (t11b15 - clk11) + abs(latest11b14 - (t11b15 - clk11)))/2
+meas tran s11b15 find split15 when v(xdut.sae)=$halfv rise=1 td=229n to=250n
+let least11b15 = (least11b14 + s11b15 - abs(least11b14 - s11b15))/2
+let access_ns = latest11b15*1e9
+let bitline_split_mv = least11b15*1e3
 print access_ns bitline_split_mv
 .endc
 .end

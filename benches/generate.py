@@ -146,8 +146,7 @@ def read_check(schedule, sample_offset_ns=PERIOD_NS - 0.5):
     return lines
 
 
-def macro():
-    """Store and return: checkerboard and its inverse, every word, at 50 MHz."""
+def macro_schedule():
     edge = FIRST_ACCESS_EDGE
     schedule = Schedule(FIRST_ACCESS_EDGE + 4 * WORDS + 2)
     for inverse in (False, True):
@@ -157,7 +156,13 @@ def macro():
         for word in range(WORDS):
             schedule.read(edge, word, checkerboard(word, inverse))
             edge += 1
-    stop = edge_ns(edge) + 1
+    return schedule
+
+
+def macro():
+    """Store and return: checkerboard and its inverse, every word, at 50 MHz."""
+    schedule = macro_schedule()
+    stop = edge_ns(schedule.reads[-1][0] + 1) + 1
     lines = header("store and return, checkerboard and inverse, 50 MHz", schedule, stop, [],
                    array=[checkerboard(word, True) for word in range(WORDS)])
     lines += read_check(schedule)
@@ -167,31 +172,38 @@ def macro():
 def access_lines(schedule, edges):
     """Access time to the last dout bit within 10% of its rail, and bitline split at sae."""
     lines = ["let lowv = v(vdd)[0]*0.1", "set lowvv = $&lowv",
-             "let highv = v(vdd)[0]*0.9", "set highvv = $&highv",
-             "let access = 0", "let split = 10"]
+             "let highv = v(vdd)[0]*0.9", "set highvv = $&highv"]
     for bit in range(BITS):
         lines.append(f"let split{bit} = abs(v(xdut.xcol{bit}.bl) - v(xdut.xcol{bit}.blb))")
+    # A failed meas leaves its vector undefined, and a let that reads it fails
+    # and keeps the old value. Every step of the running worst therefore gets
+    # a name of its own, so one missing bit leaves the figure undefined.
+    latest = least = None
     for edge, _addr, expected in edges:
         t0 = edge_ns(edge)
         lines.append(f"meas tran clk{edge} when v(clk)=$halfv rise=1 td={t0 - 1:g}n")
-        lines.append(f"meas tran sae{edge} when v(xdut.sae)=$halfv rise=1 td={t0 - 1:g}n")
-        lines.append(f"let tsae = sae{edge}")
-        lines.append("set tsaev = $&tsae")
         for bit in range(BITS):
             rising = (expected >> bit) & 1
             level, edge_kind = ("$highvv", "rise") if rising else ("$lowvv", "fall")
             name = f"t{edge}b{bit}"
+            delay = f"({name} - clk{edge})"
             lines.append(f"meas tran {name} when v(dout{bit})={level} {edge_kind}=1 td={t0 - 1:g}n")
-            lines.append(f"let access = (access + ({name} - clk{edge}) + abs(access - ({name} - clk{edge})))/2")
-            lines.append(f"meas tran s{edge}b{bit} find split{bit} at=$tsaev")
-            lines.append(f"let split = (split + s{edge}b{bit} - abs(split - s{edge}b{bit}))/2")
-    lines += ["let access_ns = access*1e9", "let bitline_split_mv = split*1e3",
+            step = delay if latest is None else f"({latest} + {delay} + abs({latest} - {delay}))/2"
+            latest = f"latest{edge}b{bit}"
+            lines.append(f"let {latest} = {step}")
+            split = f"s{edge}b{bit}"
+            # stop at the next edge, or a read without sae takes the next read's
+            lines.append(f"meas tran {split} find split{bit} when v(xdut.sae)=$halfv rise=1 "
+                         f"td={t0 - 1:g}n to={edge_ns(edge + 1):g}n")
+            step = split if least is None else f"({least} + {split} - abs({least} - {split}))/2"
+            least = f"least{edge}b{bit}"
+            lines.append(f"let {least} = {step}")
+    lines += [f"let access_ns = {latest}*1e9", f"let bitline_split_mv = {least}*1e3",
               "print access_ns bitline_split_mv"]
     return lines
 
 
-def access():
-    """Read access: two words whose every bit differs, read alternately."""
+def access_schedule():
     first = FIRST_ACCESS_EDGE
     schedule = Schedule(first + 8)
     schedule.write(first, 1, CHECKER)
@@ -199,7 +211,13 @@ def access():
     schedule.read(first + 2, 1, CHECKER)
     schedule.read(first + 3, 2, CHECKER ^ 0xFFFF)
     schedule.read(first + 4, 1, CHECKER)
-    stop = edge_ns(first + 5) + 1
+    return schedule
+
+
+def access():
+    """Read access: two words whose every bit differs, read alternately."""
+    schedule = access_schedule()
+    stop = edge_ns(FIRST_ACCESS_EDGE + 5) + 1
     saves = ["xdut.sae"] + [f"xdut.xcol{bit}.{line}" for bit in range(BITS) for line in ("bl", "blb")]
     lines = header("read access and bitline split", schedule, stop, saves,
                    array=[checkerboard(word) for word in range(WORDS)], step_ns=0.1, reader_cells=True)
@@ -226,13 +244,16 @@ def wakeup():
                    array=array, step_ns=0.25)
     t_release = edge_ns(WAKE_SLEEP_EDGE)
     lines += ["let highv = v(vdd)[0]*0.9", "set highvv = $&highv",
-              f"meas tran sleep_fall when v(sleep)=$halfv fall=1 td={t_release - 1:g}n",
-              "let last = 0"]
+              f"meas tran sleep_fall when v(sleep)=$halfv fall=1 td={t_release - 1:g}n"]
+    # a name for every step, as in access_lines
+    last = None
     for bit in range(BITS):
         if (WAKE_DATA >> bit) & 1:
             lines.append(f"meas tran w{bit} when v(dout{bit})=$highvv rise=1 td={t_release - 1:g}n")
-            lines.append(f"let last = (last + w{bit} + abs(last - w{bit}))/2")
-    lines += ["let wake_ns = (last - sleep_fall)*1e9", "print wake_ns", "let matched = 0"]
+            step = f"w{bit}" if last is None else f"({last} + w{bit} + abs({last} - w{bit}))/2"
+            last = f"last{bit}"
+            lines.append(f"let {last} = {step}")
+    lines += [f"let wake_ns = ({last} - sleep_fall)*1e9", "print wake_ns", "let matched = 0"]
     for bit in range(BITS):
         test = "gt" if (WAKE_DATA >> bit) & 1 else "lt"
         lines.append(f"meas tran e{bit} find v(dout{bit}) at={stop - 0.5:g}n")
@@ -264,8 +285,10 @@ def retention():
     # the first read is sampled just before the edge at which iso rises
     lines += read_check(schedule)
     t_end = edge_ns(up) - 1
-    lines += [f"meas tran ivdd avg i(vsup) from={t_end - 1000:g}n to={t_end:g}n",
-              "let standby_ua = -ivdd*1e6",
+    # avg stops quietly where the run does, so the window's end is measured too
+    lines += [f"meas tran qvdd integ i(vsup) from={t_end - 1000:g}n to={t_end:g}n",
+              f"meas tran window_end find time at={t_end:g}n",
+              f"let standby_ua = -qvdd/(window_end - {t_end - 1000:g}n)*1e6",
               f"meas tran vddp_end find v(xdut.vddp) at={t_end:g}n",
               "print standby_ua vddp_end"]
     return lines + [".endc", ".end"]
@@ -296,7 +319,10 @@ def power():
         lines.append(f"let ipos{bit} = (i(vm_dout{bit}) + abs(i(vm_dout{bit})))/2")
         lines.append(f"meas tran q{bit} integ ipos{bit} from={start:g}n to={stop:g}n")
         lines.append(f"let qload = qload + q{bit}")
-    lines += [f"let power_uw = (-ivdd - qload/{(stop - start) * 1e-9:g})*v(vdd)[0]*1e6",
+    # avg and integ quietly stop at the end of a short run, so the window's
+    # length is measured and the figure is undefined unless the run covers it
+    lines += [f"meas tran window_end find time at={stop:g}n",
+              f"let power_uw = (-ivdd - qload/(window_end - {start:g}n))*v(vdd)[0]*1e6",
               "print power_uw"]
     return lines + [".endc", ".end"]
 

@@ -692,7 +692,8 @@ let qload = qload + q14
 let ipos15 = (i(vm_dout15) + abs(i(vm_dout15)))/2
 meas tran q15 integ ipos15 from=150n to=470n
 let qload = qload + q15
-let power_uw = (-ivdd - qload/3.2e-07)*v(vdd)[0]*1e6
+meas tran window_end find time at=470n
+let power_uw = (-ivdd - qload/(window_end - 150n))*v(vdd)[0]*1e6
 print power_uw
 .endc
 .end

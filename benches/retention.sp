@@ -930,8 +930,9 @@ meas tran r277b15 find v(dout15) at=5569.5n
 let matched = matched + (r277b15 gt half)
 let bit_errors = 272 - matched
 print bit_errors
-meas tran ivdd avg i(vsup) from=4169n to=5169n
-let standby_ua = -ivdd*1e6
+meas tran qvdd integ i(vsup) from=4169n to=5169n
+meas tran window_end find time at=5169n
+let standby_ua = -qvdd/(window_end - 4169n)*1e6
 meas tran vddp_end find v(xdut.vddp) at=5169n
 print standby_ua vddp_end
 .endc

@@ -386,24 +386,23 @@ set halfv = $&half
 let highv = v(vdd)[0]*0.9
 set highvv = $&highv
 meas tran sleep_fall when v(sleep)=$halfv fall=1 td=89n
-let last = 0
 meas tran w0 when v(dout0)=$highvv rise=1 td=89n
-let last = (last + w0 + abs(last - w0))/2
+let last0 = w0
 meas tran w2 when v(dout2)=$highvv rise=1 td=89n
-let last = (last + w2 + abs(last - w2))/2
+let last2 = (last0 + w2 + abs(last0 - w2))/2
 meas tran w5 when v(dout5)=$highvv rise=1 td=89n
-let last = (last + w5 + abs(last - w5))/2
+let last5 = (last2 + w5 + abs(last2 - w5))/2
 meas tran w7 when v(dout7)=$highvv rise=1 td=89n
-let last = (last + w7 + abs(last - w7))/2
+let last7 = (last5 + w7 + abs(last5 - w7))/2
 meas tran w8 when v(dout8)=$highvv rise=1 td=89n
-let last = (last + w8 + abs(last - w8))/2
+let last8 = (last7 + w8 + abs(last7 - w8))/2
 meas tran w10 when v(dout10)=$highvv rise=1 td=89n
-let last = (last + w10 + abs(last - w10))/2
+let last10 = (last8 + w10 + abs(last8 - w10))/2
 meas tran w13 when v(dout13)=$highvv rise=1 td=89n
-let last = (last + w13 + abs(last - w13))/2
+let last13 = (last10 + w13 + abs(last10 - w13))/2
 meas tran w15 when v(dout15)=$highvv rise=1 td=89n
-let last = (last + w15 + abs(last - w15))/2
-let wake_ns = (last - sleep_fall)*1e9
+let last15 = (last13 + w15 + abs(last13 - w15))/2
+let wake_ns = (last15 - sleep_fall)*1e9
 print wake_ns
 let matched = 0
 meas tran e0 find v(dout0) at=249.5n

@@ -1,4 +1,4 @@
-* periphery control: input latches, access latch, wordline, precharge, write and sense timing
+* periphery control and access timing
 .subckt control pclk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 rtrip rwl periph_rst al0 al1 al2 al3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wl_en pre_n we_en sae ld vddp vdd vss
 
 * latch clocks

@@ -1,4 +1,4 @@
-* row decoder: 2-to-4 predecoders, NOR2 rows, two-inverter wordline drivers
+* row decoder with 2-to-4 predecoders and two-inverter wordline drivers
 .subckt row_decoder al0 al1 al2 al3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vdd vss
 
 * address complements
