@@ -19,6 +19,7 @@ build: sequencer benches
 
 # decks typed out by the generator must match what is committed
 benches:
+	@mkdir -p build/benches
 	$(PYTHON) benches/generate.py --out build/benches
 	@for deck in build/benches/*.sp; do \
 	  cmp -s $$deck benches/$$(basename $$deck) || { echo "benches/$$(basename $$deck) differs from benches/generate.py"; exit 1; }; \
