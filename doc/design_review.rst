@@ -70,10 +70,10 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R2-1
      - Input hold. The pipeline's flip-flops launch new inputs one clock-to-output delay after ``clk``, while the input latches close only after the clock gate and periphery buffer.
      - high
-     - Delay at the latch inputs, so hold at the ``clk`` pin is met by a kit flip-flop. The benches drive every input from kit flip-flops on ``clk``.
-     - store_return at every corner, with inputs from sky130_fd_sc_hd__dfxtp_1
+     - Two long-channel inverters ahead of each input latch. A sweep of the input change against ``clk`` gave setup 0.151 ns and hold -0.101 ns at ff_hot (setup 0.451 ns, hold -0.325 ns at ss_cold), against a minimum dfxtp_1 clock-to-output of 0.150 ns at ff_hot, counting any wrong wordline above 10% as a failure. The sweep was a design run and is not a bench of the project yet. Setup and hold at the ``clk`` pin are stated in the datasheet.
+     - store_return at every corner, whose benches drive every input from sky130_fd_sc_hd__dfxtp_1 on ``clk``
    * - R2-2
      - No limit protected the cell's write margin under mismatch, so the optimizer could pick a cell that some of the 256 cells cannot write.
      - high
-     - Write trip, nominal less 3 sigma, is a constraint of the sizing tool at all five corners and at fs, 1.62 V, -40 C.
-     - write_margin and write_margin_fs_cold (40 samples)
+     - Write trip, nominal less 3 sigma of 8 samples, must be at least 150 mV in the sizing tool at all five corners and at fs, 1.62 V, -40 C. The chosen cell gives 388 mV there (run ``optimise_cell``).
+     - write_margin and write_margin_fs_cold, at least 150 mV over 40 samples

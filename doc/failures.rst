@@ -21,6 +21,27 @@ Sense-amplifier offset that follows the previous data
 Butterfly lobes beyond the stable points
    Beyond its stable points the butterfly's two curves part again and look like a lobe of the other sign. Points where a held node rises above the supply are masked.
 
+Periphery
+---------
+
+Late and slow ``sae``
+   The first ``sae`` buffer was sized for the 16 tails alone, but each sense amplifier also hangs its four reset PMOS on ``sae``. With the sized reset devices (1.30/0.89 um) that is about 0.7 pF, and ``sae`` rose so late that the bitlines had split by 1.4 V. The buffer is now four stages ending in 25/60 um.
+
+``dout`` over its stage budget at ss_cold
+   The output stage took 0.66 ns against its 0.55 ns share, because the isolation gate's pull-up (6/0.5 in series with 3/0.15) was weak and the ``ld`` driver worked at an effort of 8. The pull-up became 10/0.5 with 5/0.15 and the ``ld`` drivers were resized, giving 0.47 ns.
+
+Replica cells out of step with the bitcell
+   The replica column was drawn with the first-cut cell sizes, and the bitcell was then resized by the sizing tool, so the replica no longer tracked the cell it stands for. The replica's cells now carry the chosen sizes, and a test holds them equal to the bitcell's.
+
+Power-down domain
+-----------------
+
+Header leakage against length
+   Off-current of pfet_01v8 at ff_hot falls steeply up to L = 0.25 um and then levels off (1.16 nA/um at 0.20 um, 0.196 at 0.22, 0.043 at 0.25). L = 0.22 would meet the budget on paper but sits on the steep part of the curve, so both headers are 0.25 um long. Together they leak 27 nA at ff_hot.
+
+Large header gate
+   The large header's gate is about 1.5 pF, not the few hundred fF first estimated, so ``hdr_large_n`` is driven by a buf_16.
+
 Benches and simulation cost
 ---------------------------
 
@@ -29,3 +50,6 @@ Kit device expansion dominates the macro runs
 
 Thresholds taken as vectors
    The first access deck took its 50% level as ``v(vdd)/2``, which is a vector over the whole transient, so every later ``set`` failed and the bit count printed as a table. Levels are now taken from the first point, ``v(vdd)[0]``.
+
+Measures that kept an old value
+   A failed ``meas`` leaves its vector undefined, and a ``let`` that reads it prints an error but keeps its old value. The access and wake-up maxima therefore ignored a bit that never switched, the split could be taken at a stale ``sae`` time, and the power figure came out of a run that stopped inside its window. Each step of a running worst now has a name of its own, the split is found at its own read's ``sae`` crossing, and the power and retention windows measure their own end, so a missing input leaves no figure. The bench-measurement tests plant each of these cases.
