@@ -70,7 +70,7 @@ Figures from the `signoff run signoff/linestore.toml` of commit a76c2ee on this 
 
 In the power-down bench `vddp` had fallen to 0.79 V at the end of its 5 us and was still falling. The headers' off-current with the full supply across them, 27 nA at ff_hot (power_domain bench), bounds what the rest of the decay can add to the 1.15 uA.
 
-The first macro run at tt took 1,439 s and 3.1 GB, of which about 6 minutes was expanding the kit's device subcircuits. After the cuts described in doc/failures.rst the macro bench takes 16 minutes at tt and 21 minutes at the cold corners, and the whole sign-off run 175 CPU-minutes, about 88 minutes on two cores. CI_TIME
+The first macro run at tt took 1,439 s and 3.1 GB, of which about 6 minutes was expanding the kit's device subcircuits. After the cuts described in doc/failures.rst the macro bench takes 16 minutes at tt and 21 minutes at the cold corners. A whole CI run (.ci/run in a fresh clone with an empty HOME) took 2,320 s on this machine's 8 cores and 139 CPU-minutes, ending SIGNOFF OPEN. The sign-off run takes 139 to 175 CPU-minutes (the higher figure with other jobs on the machine), so about 70 to 90 minutes on two cores. `make signoff` gives signoff one job for each 5 GB of free memory, because a macro-level run holds about 3 GB.
 
 ## Using it
 
