@@ -9,13 +9,28 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # run holds about 3 GB after the kit's devices are expanded
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 5e6); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 
-.PHONY: all build benches macro check test signoff clean
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := bitcell precharge bitline_hold write_driver sense_amp
+
+.PHONY: all build benches layout macro check test signoff crossings clean
 
 all: macro
 
 include rtl/sequencer.mk
 
-build: sequencer benches
+build: sequencer benches layout
+
+# layout: one Magic script a block, run in build/layout, each writing NAME.gds and NAME.mag there
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds) build/layout/column.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+build/layout/column.gds: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
 # decks typed out by the generator must match what is committed
 benches:
@@ -36,6 +51,25 @@ signoff: build
 	@for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || exit 1; done
 
 check: test signoff
+
+# Crossings of the specification's ranges that the five corners leave out, run
+# once outside CI; each bench's output lands in build/crossings and the figures
+# are recorded in the datasheet
+SECTIONS := tt:tt ss:ss_cold ff:ff_hot sf:sf_cold fs:fs_hot
+SIM := $(SIGNOFF) sim signoff/linestore.toml
+
+crossings: build
+	@mkdir -p build/crossings
+	@for section in $(SECTIONS); do corner=$${section#*:}; \
+	  for temp in -40 125; do for vdd in 1.62 1.98; do \
+	    echo "snm $${section%%:*} $$temp C $$vdd V"; \
+	    $(SIM) snm --corner $$corner --at temp=$$temp --at vdd=$$vdd --samples 40 \
+	      > build/crossings/snm_$${section%%:*}_$${temp}_$${vdd}.txt || exit 1; \
+	  done; done; done
+	$(SIM) access --corner ss_cold --at temp=125 > build/crossings/access_ss_125_1.62.txt
+	$(SIM) macro --corner ff_hot --at temp=-40 > build/crossings/macro_ff_-40_1.98.txt
+	$(SIM) wakeup --corner ff_hot --at temp=-40 > build/crossings/wakeup_ff_-40_1.98.txt
+	@grep -h "mismatch:\|^row" build/crossings/*.txt
 
 clean:
 	rm -rf build

@@ -10,7 +10,12 @@ BITS = 16
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 10.0
 CHECKER = 0x5555
-KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# kit cells of the sequencer and of the benches' flip-flops, with junctions, from make sequencer
+KIT_CELLS = "build/sequencer/sky130_fd_sc_hd_cells.spice"
+INIT_NS = 3.0
+# operating point from a 2 ns ramp of the supplies: gmin stepping over the whole
+# macro took about 7 minutes a run and gave the same figures
+OPTRAN = "optran 0 0 0 100p 2n 0"
 
 # cycle at which accesses may start after reset: three wake-up steps, a
 # two-flop reset release and one spare
@@ -78,11 +83,20 @@ def pwl_for_flop(levels):
     return f"pwl({text})"
 
 
-def header(title, schedule, stop_ns, saves, vddp_ic=0, array=None, step_ns=0.5, reader_cells=False):
+MACRO_PORTS = ("clk ce we a0 a1 a2 a3 " + " ".join(f"din{i}" for i in range(BITS)) + " "
+               + " ".join(f"dout{i}" for i in range(BITS)) + " sleep rst_n ready vdd 0")
+
+
+def header(title, schedule, stop_ns, saves, discharge=None, step_ns=0.5, reader_cells=False,
+           dut=None):
+    """discharge: None, or a list of (start, end) windows in ns, beyond the
+    operating point, in which vddp is pulled to ground."""
     names = ["ce", "we"] + [f"a{i}" for i in range(4)] + [f"din{i}" for i in range(BITS)] + ["sleep"]
+    if dut is None:
+        dut = [".include cells/linestore.spice"], ["xdut " + MACRO_PORTS + " linestore"]
+    includes, instances = dut
     lines = [f"* {title} (typed out by benches/generate.py)",
-             ".include cells/column.spice",
-             ".include cells/linestore.spice",
+             ".include cells/column.spice"] + includes + [
              f".include {KIT_CELLS}",
              "",
              "* supplies; the bench's own flip-flops run from vbench",
@@ -111,21 +125,18 @@ def header(title, schedule, stop_ns, saves, vddp_ic=0, array=None, step_ns=0.5, 
             lines.append(f"xreader{bit} clk load{bit} 0 0 vbench vbench q_reader{bit} sky130_fd_sc_hd__dfxtp_1")
         else:
             lines.append(f"c_reader{bit} load{bit} 0 1.68f")
-    ports = ("clk ce we a0 a1 a2 a3 " + " ".join(f"din{i}" for i in range(BITS)) + " "
-             + " ".join(f"dout{i}" for i in range(BITS)) + " sleep rst_n ready vdd 0")
-    lines += ["", "xdut " + ports + " linestore"]
-    if vddp_ic is not None or array is not None:
-        lines += ["", "* initial state"]
-    if vddp_ic is not None:
-        lines.append(f".ic v(xdut.vddp)={vddp_ic}")
-    if array is not None:
-        for word, value in enumerate(array):
-            for bit in range(BITS):
-                one = (value >> bit) & 1
-                lines.append(f".ic v(xdut.xcol{bit}.xcell{word}.q)={{{one}*vdd}} "
-                             f"v(xdut.xcol{bit}.xcell{word}.qb)={{{1 - one}*vdd}}")
+    lines += [""] + instances
+    # The transient operating point ignores .ic and .nodeset, so vddp is pulled
+    # to ground by a bench device while it runs, and again in any later window.
+    if discharge is not None:
+        points = " ".join(f"{start:g}n 0 {start + 0.1:g}n {{vdd}} {end:g}n {{vdd}} {end + 0.1:g}n 0"
+                          for start, end in discharge)
+        lines += ["", "* vddp discharged, a bench device",
+                  f"vdischarge discharge 0 pwl(0 {{vdd}} {INIT_NS:g}n {{vdd}} {INIT_NS + 0.1:g}n 0 {points})",
+                  "xdischarge xdut.vddp discharge 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 "
+                  "ad=2.9 as=2.9 pd=20.58 ps=20.58"]
     # bypass skips devices whose terminals have not moved: a third off the run time
-    lines += ["", ".option klu bypass=1", "", ".control", "set num_threads=1",
+    lines += ["", ".option klu bypass=1", "", ".control", "set num_threads=1", OPTRAN,
               "save " + " ".join(["clk", "vdd", "sleep"] + [f"dout{bit}" for bit in range(BITS)] + saves),
               f"tran {step_ns:g}n {stop_ns:g}n", "let half = v(vdd)[0]/2", "set halfv = $&half"]
     return lines
@@ -164,7 +175,7 @@ def macro():
     schedule = macro_schedule()
     stop = edge_ns(schedule.reads[-1][0] + 1) + 1
     lines = header("store and return, checkerboard and inverse, 50 MHz", schedule, stop, [],
-                   array=[checkerboard(word, True) for word in range(WORDS)])
+                   discharge=[])
     lines += read_check(schedule)
     return lines + [".endc", ".end"]
 
@@ -204,44 +215,99 @@ def access_lines(schedule, edges):
 
 
 def access_schedule():
-    first = FIRST_ACCESS_EDGE
-    schedule = Schedule(first + 8)
-    schedule.write(first, 1, CHECKER)
-    schedule.write(first + 1, 2, CHECKER ^ 0xFFFF)
-    schedule.read(first + 2, 1, CHECKER)
-    schedule.read(first + 3, 2, CHECKER ^ 0xFFFF)
-    schedule.read(first + 4, 1, CHECKER)
+    schedule = Schedule(6)
+    schedule.write(1, 1, CHECKER)
+    schedule.write(2, 2, CHECKER ^ 0xFFFF)
+    schedule.read(3, 1, CHECKER)
+    schedule.read(4, 2, CHECKER ^ 0xFFFF)
+    schedule.read(5, 1, CHECKER)
     return schedule
+
+
+CRITICAL_COLUMN = 15
+
+
+def read_path():
+    """The macro's read path without the sequencer, whose outputs sit at their
+    active levels. Column 15, farthest from the decoder and the sae driver, is
+    whole; the other columns keep only what loads the shared lines and the two
+    cells on the rows that the bench uses."""
+    words = " ".join(f"wl{row}" for row in range(WORDS))
+    ports = MACRO_PORTS.replace(" vdd 0", " vdd vss")
+    load = [".subckt load_column wla wlb pre_n hold_n we_en d sae q vdd vddp vss",
+            "xa bl blb wla vdd vss bitcell",
+            "xb bl blb wlb vdd vss bitcell",
+            "xpre bl blb pre_n vdd precharge",
+            "xhold bl blb hold_n vdd bitline_hold",
+            "xwrite bl blb we_en d vddp vdd vss write_driver",
+            "xsense bl blb sae q vddp vdd vss sense_amp",
+            ".ends load_column", "",
+            f".subckt read_path {ports}",
+            "* active levels of the sequencer's outputs",
+            "xgate clk vdd vss vss vdd vdd pclk sky130_fd_sc_hd__dlclkp_4",
+            "xheader vss vss vdd vddp header",
+            "xcontrol pclk ce we a0 a1 a2 a3 " + " ".join(f"din{i}" for i in range(BITS))
+            + " rtrip rwl vss al0 al1 al2 al3 " + " ".join(f"d{i}" for i in range(BITS))
+            + " wl_en pre_n we_en sae ld vddp vdd vss control",
+            f"xdecoder al0 al1 al2 al3 wl_en {words} vddp vdd vss row_decoder",
+            "xreplica wl_en pre_n rtrip rwl vdd vddp vss replica",
+            f"xclamps {words} rwl we_en vss vss clamps",
+            "xoutput " + " ".join(f"q{i}" for i in range(BITS)) + " ld vss vss "
+            + " ".join(f"dout{i}" for i in range(BITS)) + " vddp vdd vss output"]
+    for bit in range(BITS):
+        if bit == CRITICAL_COLUMN:
+            load.append(f"xcol{bit} {words} pre_n vdd we_en d{bit} sae q{bit} vdd vddp vss column")
+        else:
+            load.append(f"xcol{bit} wl1 wl2 pre_n vdd we_en d{bit} sae q{bit} vdd vddp vss load_column")
+    load.append(".ends read_path")
+    return load, ["xdut " + MACRO_PORTS + " read_path"]
 
 
 def access():
     """Read access: two words whose every bit differs, read alternately."""
     schedule = access_schedule()
-    stop = edge_ns(FIRST_ACCESS_EDGE + 5) + 1
-    saves = ["xdut.sae"] + [f"xdut.xcol{bit}.{line}" for bit in range(BITS) for line in ("bl", "blb")]
+    stop = edge_ns(6) + 1
+    saves = ["xdut.sae", "xdut.wl1"] + [f"xdut.xcol{bit}.{line}" for bit in range(BITS)
+                                        for line in ("bl", "blb")]
     lines = header("read access and bitline split", schedule, stop, saves,
-                   array=[checkerboard(word) for word in range(WORDS)], step_ns=0.1, reader_cells=True)
+                   step_ns=0.1, reader_cells=True, dut=read_path())
     lines += read_check(schedule)
     lines += access_lines(schedule, schedule.reads[1:])
+    # wordline to sae on the last read, the timing that the column bench applies
+    edge, word, _ = schedule.reads[-1]
+    lines += [f"meas tran wl_up when v(xdut.wl{word})=$halfv rise=1 td={edge_ns(edge) - 1:g}n",
+              f"meas tran sae_up when v(xdut.sae)=$halfv rise=1 td={edge_ns(edge) - 1:g}n",
+              "let wl_sae_ns = (sae_up - wl_up)*1e9", "print wl_sae_ns"]
+    # deepest bitline dip of the reads, which sets the read's precharge energy
+    column = f"xdut.xcol{CRITICAL_COLUMN}"
+    first_read = edge_ns(schedule.reads[0][0])
+    lines += [f"meas tran bl_low min v({column}.bl) from={first_read:g}n to={stop - 1:g}n",
+              f"meas tran blb_low min v({column}.blb) from={first_read:g}n to={stop - 1:g}n",
+              "let bitline_swing_mv = (v(vdd)[0] - (bl_low + blb_low - abs(bl_low - blb_low))/2)*1e3",
+              "print bitline_swing_mv"]
     return lines + [".endc", ".end"]
 
 
 WAKE_WORD = 3
 WAKE_DATA = 0xA5A5
-WAKE_SLEEP_EDGE = 4
+WAKE_SLEEP_EDGE = 16
 
 
 def wakeup():
-    """Wake-up from a discharged vddp to the first correct read."""
+    """A word is stored, the macro powers down, vddp is discharged, and the
+    wake-up runs from sleep falling to the first correct read of that word."""
+    down = FIRST_ACCESS_EDGE + 1
     schedule = Schedule(WAKE_SLEEP_EDGE + 10)
-    schedule.hold_sleep(0, WAKE_SLEEP_EDGE + 1, 1)
-    for edge in range(1, schedule.edges):
+    schedule.write(FIRST_ACCESS_EDGE, WAKE_WORD, WAKE_DATA)
+    schedule.hold_sleep(down, WAKE_SLEEP_EDGE + 1, 1)
+    for edge in range(WAKE_SLEEP_EDGE + 1, schedule.edges):
         schedule.ce[edge], schedule.addr[edge] = 1, WAKE_WORD
-    array = [checkerboard(word) for word in range(WORDS)]
-    array[WAKE_WORD] = WAKE_DATA
     stop = edge_ns(WAKE_SLEEP_EDGE + 8)
-    lines = header("wake-up from power-down to the first correct read", schedule, stop, [],
-                   array=array, step_ns=0.25)
+    # the small header is off from entry edge 4 on
+    window = (edge_ns(down + 4) + 1, edge_ns(WAKE_SLEEP_EDGE) - 2)
+    lines = header("wake-up from power-down to the first correct read", schedule, stop,
+                   ["vsup#branch", "xdut.pclk", "xdut.vddp", "xdut.hdr_large_n"], discharge=[window],
+                   step_ns=0.25)
     t_release = edge_ns(WAKE_SLEEP_EDGE)
     lines += ["let highv = v(vdd)[0]*0.9", "set highvv = $&highv",
               f"meas tran sleep_fall when v(sleep)=$halfv fall=1 td={t_release - 1:g}n"]
@@ -253,7 +319,18 @@ def wakeup():
             step = f"w{bit}" if last is None else f"({last} + w{bit} + abs({last} - w{bit}))/2"
             last = f"last{bit}"
             lines.append(f"let {last} = {step}")
-    lines += [f"let wake_ns = ({last} - sleep_fall)*1e9", "print wake_ns", "let matched = 0"]
+    lines += [f"let wake_ns = ({last} - sleep_fall)*1e9", "print wake_ns"]
+    # in-rush: the supply current's peak from sleep falling to the first access
+    # edge, which draws access current of its own
+    lines += [f"meas tran first_access when v(xdut.pclk)=$halfv rise=1 td={t_release - 1:g}n",
+              "let window_end = first_access - 0.2e-9", "set wend = $&window_end",
+              f"meas tran supply_least min i(vsup) from={t_release:g}n to=$wend",
+              "let inrush_ma = -supply_least*1e3", "print inrush_ma",
+              # how far vddp still is from vdd when the large header turns on
+              f"meas tran large_on when v(xdut.hdr_large_n)=$halfv fall=1 td={t_release:g}n",
+              "meas tran vddp_large find v(xdut.vddp) at=large_on",
+              "let vddp_short_pct = (1 - vddp_large/v(vdd)[0])*100", "print vddp_short_pct",
+              "let matched = 0"]
     for bit in range(BITS):
         test = "gt" if (WAKE_DATA >> bit) & 1 else "lt"
         lines.append(f"meas tran e{bit} find v(dout{bit}) at={stop - 0.5:g}n")
@@ -262,8 +339,8 @@ def wakeup():
     return lines + [".endc", ".end"]
 
 
-RETENTION_SLEEP_EDGE = FIRST_ACCESS_EDGE + 1
-RETENTION_DOWN_CYCLES = 250
+RETENTION_SLEEP_EDGE = FIRST_ACCESS_EDGE + WORDS
+RETENTION_DOWN_CYCLES = 70
 
 
 def retention():
@@ -272,6 +349,8 @@ def retention():
     up = down + RETENTION_DOWN_CYCLES
     schedule = Schedule(up + FIRST_ACCESS_EDGE + WORDS + 2)
     array = [checkerboard(word) for word in range(WORDS)]
+    for word in range(WORDS):
+        schedule.write(FIRST_ACCESS_EDGE + word, word, array[word])
     schedule.hold_sleep(down, up, 1)
     # read accepted at the edge where sleep is first sampled
     schedule.read(down, 5, array[5])
@@ -280,11 +359,16 @@ def retention():
         schedule.read(edge, word, array[word])
         edge += 1
     stop = edge_ns(edge) + 1
+    # Left to leakage, vddp takes many microseconds to fall to where it settles
+    # (0.79 V after 5 us at ff_hot), so a bench device pulls it down once the
+    # small header is off, and the window starts 20 ns after it lets go.
+    release = edge_ns(down + 16)
     lines = header("retention: power-down current and read-back", schedule, stop,
-                   ["vsup#branch", "xdut.vddp"], array=array)
+                   ["vsup#branch", "xdut.vddp"], discharge=[(edge_ns(down + 5), release)])
     # the first read is sampled just before the edge at which iso rises
     lines += read_check(schedule)
     t_end = edge_ns(up) - 1
+    assert t_end - 1000 >= release + 20, "the window must start after the discharge"
     # avg stops quietly where the run does, so the window's end is measured too
     lines += [f"meas tran qvdd integ i(vsup) from={t_end - 1000:g}n to={t_end:g}n",
               f"meas tran window_end find time at={t_end:g}n",
@@ -312,7 +396,7 @@ def power():
     start, stop = edge_ns(first), edge_ns(first + POWER_CYCLES)
     saves = ["vsup#branch"] + [f"vm_dout{bit}#branch" for bit in range(BITS)]
     lines = header("average supply power, alternating read and write", schedule, stop + 1, saves,
-                   array=[checkerboard(word) for word in range(WORDS)], step_ns=0.25)
+                   discharge=[], step_ns=0.25)
     lines += read_check(schedule)
     lines += [f"meas tran ivdd avg i(vsup) from={start:g}n to={stop:g}n", "let qload = 0"]
     for bit in range(BITS):

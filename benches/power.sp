@@ -1,7 +1,7 @@
 * average supply power, alternating read and write (typed out by benches/generate.py)
 .include cells/column.spice
 .include cells/linestore.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/sequencer/sky130_fd_sc_hd_cells.spice
 
 * supplies; the bench's own flip-flops run from vbench
 vsup vdd 0 {vdd}
@@ -116,269 +116,15 @@ c_reader15 load15 0 1.68f
 
 xdut clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready vdd 0 linestore
 
-* initial state
-.ic v(xdut.vddp)=0
-.ic v(xdut.xcol0.xcell0.q)={1*vdd} v(xdut.xcol0.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell0.q)={0*vdd} v(xdut.xcol1.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell0.q)={1*vdd} v(xdut.xcol2.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell0.q)={0*vdd} v(xdut.xcol3.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell0.q)={1*vdd} v(xdut.xcol4.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell0.q)={0*vdd} v(xdut.xcol5.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell0.q)={1*vdd} v(xdut.xcol6.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell0.q)={0*vdd} v(xdut.xcol7.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell0.q)={1*vdd} v(xdut.xcol8.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell0.q)={0*vdd} v(xdut.xcol9.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell0.q)={1*vdd} v(xdut.xcol10.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell0.q)={0*vdd} v(xdut.xcol11.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell0.q)={1*vdd} v(xdut.xcol12.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell0.q)={0*vdd} v(xdut.xcol13.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell0.q)={1*vdd} v(xdut.xcol14.xcell0.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell0.q)={0*vdd} v(xdut.xcol15.xcell0.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell1.q)={0*vdd} v(xdut.xcol0.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell1.q)={1*vdd} v(xdut.xcol1.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell1.q)={0*vdd} v(xdut.xcol2.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell1.q)={1*vdd} v(xdut.xcol3.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell1.q)={0*vdd} v(xdut.xcol4.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell1.q)={1*vdd} v(xdut.xcol5.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell1.q)={0*vdd} v(xdut.xcol6.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell1.q)={1*vdd} v(xdut.xcol7.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell1.q)={0*vdd} v(xdut.xcol8.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell1.q)={1*vdd} v(xdut.xcol9.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell1.q)={0*vdd} v(xdut.xcol10.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell1.q)={1*vdd} v(xdut.xcol11.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell1.q)={0*vdd} v(xdut.xcol12.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell1.q)={1*vdd} v(xdut.xcol13.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell1.q)={0*vdd} v(xdut.xcol14.xcell1.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell1.q)={1*vdd} v(xdut.xcol15.xcell1.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell2.q)={1*vdd} v(xdut.xcol0.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell2.q)={0*vdd} v(xdut.xcol1.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell2.q)={1*vdd} v(xdut.xcol2.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell2.q)={0*vdd} v(xdut.xcol3.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell2.q)={1*vdd} v(xdut.xcol4.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell2.q)={0*vdd} v(xdut.xcol5.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell2.q)={1*vdd} v(xdut.xcol6.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell2.q)={0*vdd} v(xdut.xcol7.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell2.q)={1*vdd} v(xdut.xcol8.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell2.q)={0*vdd} v(xdut.xcol9.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell2.q)={1*vdd} v(xdut.xcol10.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell2.q)={0*vdd} v(xdut.xcol11.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell2.q)={1*vdd} v(xdut.xcol12.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell2.q)={0*vdd} v(xdut.xcol13.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell2.q)={1*vdd} v(xdut.xcol14.xcell2.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell2.q)={0*vdd} v(xdut.xcol15.xcell2.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell3.q)={0*vdd} v(xdut.xcol0.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell3.q)={1*vdd} v(xdut.xcol1.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell3.q)={0*vdd} v(xdut.xcol2.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell3.q)={1*vdd} v(xdut.xcol3.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell3.q)={0*vdd} v(xdut.xcol4.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell3.q)={1*vdd} v(xdut.xcol5.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell3.q)={0*vdd} v(xdut.xcol6.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell3.q)={1*vdd} v(xdut.xcol7.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell3.q)={0*vdd} v(xdut.xcol8.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell3.q)={1*vdd} v(xdut.xcol9.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell3.q)={0*vdd} v(xdut.xcol10.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell3.q)={1*vdd} v(xdut.xcol11.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell3.q)={0*vdd} v(xdut.xcol12.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell3.q)={1*vdd} v(xdut.xcol13.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell3.q)={0*vdd} v(xdut.xcol14.xcell3.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell3.q)={1*vdd} v(xdut.xcol15.xcell3.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell4.q)={1*vdd} v(xdut.xcol0.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell4.q)={0*vdd} v(xdut.xcol1.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell4.q)={1*vdd} v(xdut.xcol2.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell4.q)={0*vdd} v(xdut.xcol3.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell4.q)={1*vdd} v(xdut.xcol4.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell4.q)={0*vdd} v(xdut.xcol5.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell4.q)={1*vdd} v(xdut.xcol6.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell4.q)={0*vdd} v(xdut.xcol7.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell4.q)={1*vdd} v(xdut.xcol8.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell4.q)={0*vdd} v(xdut.xcol9.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell4.q)={1*vdd} v(xdut.xcol10.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell4.q)={0*vdd} v(xdut.xcol11.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell4.q)={1*vdd} v(xdut.xcol12.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell4.q)={0*vdd} v(xdut.xcol13.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell4.q)={1*vdd} v(xdut.xcol14.xcell4.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell4.q)={0*vdd} v(xdut.xcol15.xcell4.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell5.q)={0*vdd} v(xdut.xcol0.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell5.q)={1*vdd} v(xdut.xcol1.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell5.q)={0*vdd} v(xdut.xcol2.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell5.q)={1*vdd} v(xdut.xcol3.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell5.q)={0*vdd} v(xdut.xcol4.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell5.q)={1*vdd} v(xdut.xcol5.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell5.q)={0*vdd} v(xdut.xcol6.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell5.q)={1*vdd} v(xdut.xcol7.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell5.q)={0*vdd} v(xdut.xcol8.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell5.q)={1*vdd} v(xdut.xcol9.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell5.q)={0*vdd} v(xdut.xcol10.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell5.q)={1*vdd} v(xdut.xcol11.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell5.q)={0*vdd} v(xdut.xcol12.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell5.q)={1*vdd} v(xdut.xcol13.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell5.q)={0*vdd} v(xdut.xcol14.xcell5.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell5.q)={1*vdd} v(xdut.xcol15.xcell5.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell6.q)={1*vdd} v(xdut.xcol0.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell6.q)={0*vdd} v(xdut.xcol1.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell6.q)={1*vdd} v(xdut.xcol2.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell6.q)={0*vdd} v(xdut.xcol3.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell6.q)={1*vdd} v(xdut.xcol4.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell6.q)={0*vdd} v(xdut.xcol5.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell6.q)={1*vdd} v(xdut.xcol6.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell6.q)={0*vdd} v(xdut.xcol7.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell6.q)={1*vdd} v(xdut.xcol8.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell6.q)={0*vdd} v(xdut.xcol9.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell6.q)={1*vdd} v(xdut.xcol10.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell6.q)={0*vdd} v(xdut.xcol11.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell6.q)={1*vdd} v(xdut.xcol12.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell6.q)={0*vdd} v(xdut.xcol13.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell6.q)={1*vdd} v(xdut.xcol14.xcell6.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell6.q)={0*vdd} v(xdut.xcol15.xcell6.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell7.q)={0*vdd} v(xdut.xcol0.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell7.q)={1*vdd} v(xdut.xcol1.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell7.q)={0*vdd} v(xdut.xcol2.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell7.q)={1*vdd} v(xdut.xcol3.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell7.q)={0*vdd} v(xdut.xcol4.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell7.q)={1*vdd} v(xdut.xcol5.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell7.q)={0*vdd} v(xdut.xcol6.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell7.q)={1*vdd} v(xdut.xcol7.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell7.q)={0*vdd} v(xdut.xcol8.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell7.q)={1*vdd} v(xdut.xcol9.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell7.q)={0*vdd} v(xdut.xcol10.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell7.q)={1*vdd} v(xdut.xcol11.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell7.q)={0*vdd} v(xdut.xcol12.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell7.q)={1*vdd} v(xdut.xcol13.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell7.q)={0*vdd} v(xdut.xcol14.xcell7.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell7.q)={1*vdd} v(xdut.xcol15.xcell7.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell8.q)={1*vdd} v(xdut.xcol0.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell8.q)={0*vdd} v(xdut.xcol1.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell8.q)={1*vdd} v(xdut.xcol2.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell8.q)={0*vdd} v(xdut.xcol3.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell8.q)={1*vdd} v(xdut.xcol4.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell8.q)={0*vdd} v(xdut.xcol5.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell8.q)={1*vdd} v(xdut.xcol6.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell8.q)={0*vdd} v(xdut.xcol7.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell8.q)={1*vdd} v(xdut.xcol8.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell8.q)={0*vdd} v(xdut.xcol9.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell8.q)={1*vdd} v(xdut.xcol10.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell8.q)={0*vdd} v(xdut.xcol11.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell8.q)={1*vdd} v(xdut.xcol12.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell8.q)={0*vdd} v(xdut.xcol13.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell8.q)={1*vdd} v(xdut.xcol14.xcell8.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell8.q)={0*vdd} v(xdut.xcol15.xcell8.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell9.q)={0*vdd} v(xdut.xcol0.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell9.q)={1*vdd} v(xdut.xcol1.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell9.q)={0*vdd} v(xdut.xcol2.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell9.q)={1*vdd} v(xdut.xcol3.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell9.q)={0*vdd} v(xdut.xcol4.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell9.q)={1*vdd} v(xdut.xcol5.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell9.q)={0*vdd} v(xdut.xcol6.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell9.q)={1*vdd} v(xdut.xcol7.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell9.q)={0*vdd} v(xdut.xcol8.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell9.q)={1*vdd} v(xdut.xcol9.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell9.q)={0*vdd} v(xdut.xcol10.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell9.q)={1*vdd} v(xdut.xcol11.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell9.q)={0*vdd} v(xdut.xcol12.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell9.q)={1*vdd} v(xdut.xcol13.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell9.q)={0*vdd} v(xdut.xcol14.xcell9.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell9.q)={1*vdd} v(xdut.xcol15.xcell9.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell10.q)={1*vdd} v(xdut.xcol0.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell10.q)={0*vdd} v(xdut.xcol1.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell10.q)={1*vdd} v(xdut.xcol2.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell10.q)={0*vdd} v(xdut.xcol3.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell10.q)={1*vdd} v(xdut.xcol4.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell10.q)={0*vdd} v(xdut.xcol5.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell10.q)={1*vdd} v(xdut.xcol6.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell10.q)={0*vdd} v(xdut.xcol7.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell10.q)={1*vdd} v(xdut.xcol8.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell10.q)={0*vdd} v(xdut.xcol9.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell10.q)={1*vdd} v(xdut.xcol10.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell10.q)={0*vdd} v(xdut.xcol11.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell10.q)={1*vdd} v(xdut.xcol12.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell10.q)={0*vdd} v(xdut.xcol13.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell10.q)={1*vdd} v(xdut.xcol14.xcell10.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell10.q)={0*vdd} v(xdut.xcol15.xcell10.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell11.q)={0*vdd} v(xdut.xcol0.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell11.q)={1*vdd} v(xdut.xcol1.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell11.q)={0*vdd} v(xdut.xcol2.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell11.q)={1*vdd} v(xdut.xcol3.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell11.q)={0*vdd} v(xdut.xcol4.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell11.q)={1*vdd} v(xdut.xcol5.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell11.q)={0*vdd} v(xdut.xcol6.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell11.q)={1*vdd} v(xdut.xcol7.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell11.q)={0*vdd} v(xdut.xcol8.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell11.q)={1*vdd} v(xdut.xcol9.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell11.q)={0*vdd} v(xdut.xcol10.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell11.q)={1*vdd} v(xdut.xcol11.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell11.q)={0*vdd} v(xdut.xcol12.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell11.q)={1*vdd} v(xdut.xcol13.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell11.q)={0*vdd} v(xdut.xcol14.xcell11.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell11.q)={1*vdd} v(xdut.xcol15.xcell11.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell12.q)={1*vdd} v(xdut.xcol0.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell12.q)={0*vdd} v(xdut.xcol1.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell12.q)={1*vdd} v(xdut.xcol2.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell12.q)={0*vdd} v(xdut.xcol3.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell12.q)={1*vdd} v(xdut.xcol4.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell12.q)={0*vdd} v(xdut.xcol5.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell12.q)={1*vdd} v(xdut.xcol6.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell12.q)={0*vdd} v(xdut.xcol7.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell12.q)={1*vdd} v(xdut.xcol8.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell12.q)={0*vdd} v(xdut.xcol9.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell12.q)={1*vdd} v(xdut.xcol10.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell12.q)={0*vdd} v(xdut.xcol11.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell12.q)={1*vdd} v(xdut.xcol12.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell12.q)={0*vdd} v(xdut.xcol13.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell12.q)={1*vdd} v(xdut.xcol14.xcell12.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell12.q)={0*vdd} v(xdut.xcol15.xcell12.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell13.q)={0*vdd} v(xdut.xcol0.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell13.q)={1*vdd} v(xdut.xcol1.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell13.q)={0*vdd} v(xdut.xcol2.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell13.q)={1*vdd} v(xdut.xcol3.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell13.q)={0*vdd} v(xdut.xcol4.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell13.q)={1*vdd} v(xdut.xcol5.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell13.q)={0*vdd} v(xdut.xcol6.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell13.q)={1*vdd} v(xdut.xcol7.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell13.q)={0*vdd} v(xdut.xcol8.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell13.q)={1*vdd} v(xdut.xcol9.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell13.q)={0*vdd} v(xdut.xcol10.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell13.q)={1*vdd} v(xdut.xcol11.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell13.q)={0*vdd} v(xdut.xcol12.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell13.q)={1*vdd} v(xdut.xcol13.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell13.q)={0*vdd} v(xdut.xcol14.xcell13.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell13.q)={1*vdd} v(xdut.xcol15.xcell13.qb)={0*vdd}
-.ic v(xdut.xcol0.xcell14.q)={1*vdd} v(xdut.xcol0.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol1.xcell14.q)={0*vdd} v(xdut.xcol1.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol2.xcell14.q)={1*vdd} v(xdut.xcol2.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol3.xcell14.q)={0*vdd} v(xdut.xcol3.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol4.xcell14.q)={1*vdd} v(xdut.xcol4.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol5.xcell14.q)={0*vdd} v(xdut.xcol5.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol6.xcell14.q)={1*vdd} v(xdut.xcol6.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol7.xcell14.q)={0*vdd} v(xdut.xcol7.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol8.xcell14.q)={1*vdd} v(xdut.xcol8.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol9.xcell14.q)={0*vdd} v(xdut.xcol9.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol10.xcell14.q)={1*vdd} v(xdut.xcol10.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol11.xcell14.q)={0*vdd} v(xdut.xcol11.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol12.xcell14.q)={1*vdd} v(xdut.xcol12.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol13.xcell14.q)={0*vdd} v(xdut.xcol13.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol14.xcell14.q)={1*vdd} v(xdut.xcol14.xcell14.qb)={0*vdd}
-.ic v(xdut.xcol15.xcell14.q)={0*vdd} v(xdut.xcol15.xcell14.qb)={1*vdd}
-.ic v(xdut.xcol0.xcell15.q)={0*vdd} v(xdut.xcol0.xcell15.qb)={1*vdd}
-.ic v(xdut.xcol1.xcell15.q)={1*vdd} v(xdut.xcol1.xcell15.qb)={0*vdd}
-.ic v(xdut.xcol2.xcell15.q)={0*vdd} v(xdut.xcol2.xcell15.qb)={1*vdd}
-.ic v(xdut.xcol3.xcell15.q)={1*vdd} v(xdut.xcol3.xcell15.qb)={0*vdd}
-.ic v(xdut.xcol4.xcell15.q)={0*vdd} v(xdut.xcol4.xcell15.qb)={1*vdd}
-.ic v(xdut.xcol5.xcell15.q)={1*vdd} v(xdut.xcol5.xcell15.qb)={0*vdd}
-.ic v(xdut.xcol6.xcell15.q)={0*vdd} v(xdut.xcol6.xcell15.qb)={1*vdd}
-.ic v(xdut.xcol7.xcell15.q)={1*vdd} v(xdut.xcol7.xcell15.qb)={0*vdd}
-.ic v(xdut.xcol8.xcell15.q)={0*vdd} v(xdut.xcol8.xcell15.qb)={1*vdd}
-.ic v(xdut.xcol9.xcell15.q)={1*vdd} v(xdut.xcol9.xcell15.qb)={0*vdd}
-.ic v(xdut.xcol10.xcell15.q)={0*vdd} v(xdut.xcol10.xcell15.qb)={1*vdd}
-.ic v(xdut.xcol11.xcell15.q)={1*vdd} v(xdut.xcol11.xcell15.qb)={0*vdd}
-.ic v(xdut.xcol12.xcell15.q)={0*vdd} v(xdut.xcol12.xcell15.qb)={1*vdd}
-.ic v(xdut.xcol13.xcell15.q)={1*vdd} v(xdut.xcol13.xcell15.qb)={0*vdd}
-.ic v(xdut.xcol14.xcell15.q)={0*vdd} v(xdut.xcol14.xcell15.qb)={1*vdd}
-.ic v(xdut.xcol15.xcell15.q)={1*vdd} v(xdut.xcol15.xcell15.qb)={0*vdd}
+* vddp discharged, a bench device
+vdischarge discharge 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 )
+xdischarge xdut.vddp discharge 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .option klu bypass=1
 
 .control
 set num_threads=1
+optran 0 0 0 100p 2n 0
 save clk vdd sleep dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vsup#branch vm_dout0#branch vm_dout1#branch vm_dout2#branch vm_dout3#branch vm_dout4#branch vm_dout5#branch vm_dout6#branch vm_dout7#branch vm_dout8#branch vm_dout9#branch vm_dout10#branch vm_dout11#branch vm_dout12#branch vm_dout13#branch vm_dout14#branch vm_dout15#branch
 tran 0.25n 471n
 let half = v(vdd)[0]/2

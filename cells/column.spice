@@ -24,7 +24,4 @@ xhold bl blb hold_n vdd bitline_hold
 xwrite bl blb we_en d vddp vdd vss write_driver
 xsense bl blb sae q vddp vdd vss sense_amp
 
-* bitline wire, 0.12 fF/um over 16 cells of 4.12 um
-cw_bl bl vss 7.9f
-cw_blb blb vss 7.9f
 .ends column

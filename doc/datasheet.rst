@@ -105,7 +105,7 @@ A read accepted at entry edge 1 still reaches ``dout`` before edge 2. A change o
 Characteristics
 ---------------
 
-All figures are from the schematic with estimated wire loads, on transistors, in the ``signoff run`` of commit a76c2ee (2026-12-25). The worst corner is given with its value.
+Figures are from the ``signoff run`` of commit @COMMIT@ (@DATE@) unless a line names another run. The column (cells, precharge, bitline hold, write driver and sense amplifier) is drawn, and every bench simulates its extracted netlist. The decoder, control, replica, output stage, header and sequencer are schematics with estimated wire loads, on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -114,48 +114,41 @@ All figures are from the schematic with estimated wire loads, on transistors, in
      - Limit
      - Worst
      - Corner
-   * - read access, ``clk`` to the last ``dout`` bit within 10% of its rail
-     - at most 5.0 ns
-     - 1.99 ns
-     - ss_cold
-   * - bitline split when ``sae`` fires, least over 16 columns
-     - at least 90 mV
-     - 775 mV
-     - fs_hot
-   * - read SNM at 1.62 V, least of 40 mismatch samples
-     - at least 100 mV
-     - 139 mV
-     - sf_cold
-   * - write trip at 1.62 V, least of 40 mismatch samples
-     - at least 150 mV
-     - 491 mV
-     - fs, -40 C
-   * - power-down current, ``clk`` running at 50 MHz
-     - at most 10 uA
-     - 1.15 uA
-     - ff_hot
-   * - wake-up, ``sleep`` falling to the first correct read
-     - at most 120 ns
-     - 81.7 ns
-     - ss_cold
-   * - average power, alternating read and write at 50 MHz, output loads excluded
-     - at most 400 uW
-     - 356 uW
-     - tt
+     - View
+@ROWS@
 
-Store and return of a checkerboard and its inverse in all 16 words at 50 MHz ends with no bit error at every corner. Data read back after power-down at ff_hot matches.
+Store and return of a checkerboard and its inverse in all 16 words at 50 MHz ends with no bit error at every corner. Data read back after power-down at ff_hot matches, and so does a word written before power-down and read first after wake-up.
 
-Known issues of the first cut
------------------------------
+The column bench reads both data values through the sense amplifier on the drawn column with the cells and the amplifier under mismatch (40 samples at each corner). It applies the wordline-to-``sae`` delay that the access bench measures at the same corner, and finds each sample's own amplifier offset from a ladder of forced bitline differences in 8 mV steps.
 
-These were seen in the waveforms and bench runs. None of them breaks a row, and each is a target of the next design pass.
+Crossings
+---------
 
-- The wordline stays high about 0.7 ns after ``sae``, so every read fully discharges one bitline of each column. The split at ``sae`` is 0.8 V to 1.3 V, far more than the sense amplifier needs, and read energy is close to write energy.
-- ``sae`` fires on writes too. Its load is about 0.7 pF, mostly the gates of the sense amplifiers' 1.30/0.89 um reset devices, which the sizing tool chose for offset. That costs about 100 uW at tt.
-- When ``sae`` fires, the 4.75 um input pair kicks the high bitline down to about 1.37 V at tt while the wordline is still on.
-- The replica bitline undershoots to -0.17 V when the replica wordline falls.
-- Through the small header alone ``vddp`` rises from 10% to 90% in 0.66 ns at tt, so the staged turn-on does not limit in-rush current.
-- The sense amplifier's SR latch loads its two outputs unequally, depending on the previous data. The offset shifts by up to 19 mV at ff_hot, and abs(mean) + 3 sigma is 45 mV.
+The five corners fix one temperature and one supply for each process section. ``make crossings`` runs each block's shortest bench where the ranges cross; it is not part of CI. The run of @CROSSDATE@ gave:
+
+@CROSSINGS@
+
+Power
+-----
+
+At tt, 1.8 V, 27 C, with reads and writes alternating at 50 MHz, a read cycle draws more charge than a write cycle, because every read toggles all 16 outputs and resolves 16 sense amplifiers. @POWERNOTE@
+
+Area
+----
+
+The column is 6.0 um wide and @HEIGHT@ um tall (@AREA@ um2, ``column.area_um2`` from the column configuration). From the bottom it stacks the sense amplifier (19.3 um), write driver (6.95 um), precharge (3.10 um), bitline hold (1.80 um) and 16 bitcells of 6.0 um by 3.05 um (18.3 um2). The input pair, latch, reset devices and buffers of the sense amplifier are drawn mirror-symmetric about the column's centre line.
+
+.. figure:: img/column_layout.png
+
+   The drawn column, from ``python3 doc/column_layout.py`` after ``make layout``.
+
+Known limits
+------------
+
+- The wordline falls about five gate delays after ``sae``, because the decoder's four stages follow ``wl_en``. The bitlines therefore move on after ``sae`` by a few hundred millivolts, and the split at ``sae`` is set mostly by the two-stage ``sae`` driver rather than by the replica.
+- The replica bitline undershoots below ground when the replica wordline falls.
+- In the retention bench a bench transistor pulls ``vddp`` to ground after entry, and the current is averaged while ``vddp`` recovers from there. Left to leakage, ``vddp`` takes many microseconds to settle, and the off headers pass the most current when it is lowest.
+- The rows store_return, wake_up, power and retention simulate the drawn column but schematics for the other blocks.
 
 Curves
 ------
@@ -164,12 +157,12 @@ The curves are drawn by ``python3 doc/plots.py --folder build/run_plots``, which
 
 .. figure:: img/butterfly.png
 
-   Read butterfly of the bitcell at 1.62 V with the wordline and both bitlines at the supply, at the five corners (plain ngspice). The read SNM is least at sf_cold, 206 mV without mismatch.
+   Read butterfly of the bitcell at 1.62 V with the wordline and both bitlines at the supply, at the five corners (plain ngspice, schematic, no mismatch).
 
 .. figure:: img/read_cycle.png
 
-   A read of word 1 at tt, 1.8 V, 27 C, from the access bench. The wordline rises 0.53 ns after ``clk``, the replica bitline fires ``sae`` at 0.82 ns, and ``dout0`` crosses half the supply 1.24 ns after the clock.
+   A read of word 1 at tt, 1.8 V, 27 C, from the access bench, on the drawn column 15.
 
 .. figure:: img/wake_up.png
 
-   Wake-up at tt from the wakeup bench. After ``sleep`` falls the small header turns on, then the large one, ``ready`` rises at the third edge, and the first read drives ``dout0`` high 81 ns after ``sleep`` fell.
+   Wake-up at tt from the wakeup bench. A word is stored, the macro powers down and ``vddp`` is pulled to ground; after ``sleep`` falls the small header turns on, then the large one, ``ready`` rises at the third edge, and the first read returns the word.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan found two more cases (R2-1 and R2-2). Each finding below names the failing case, its severity, what was changed, and the row or bench that now covers it. Rows are those of the project's sign-off configuration.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan found two more cases (R2-1 and R2-2). The first cut was then reviewed as netlists and waveforms and rerun at crossings of the specification's ranges (R3-1 to R3-9). Each finding below names the failing case, its severity, what was changed, and the row or bench that now covers it. Rows are those of the project's sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,48 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - Write trip, nominal less 3 sigma of 8 samples, must be at least 150 mV in the sizing tool at all five corners and at fs, 1.62 V, -40 C. The chosen cell gives 388 mV there (run ``optimise_cell``).
      - write_margin and write_margin_fs_cold, at least 150 mV over 40 samples
+   * - R3-1
+     - Power at tt was 356 uW against 400 uW. The wordline stayed on 0.7 ns after ``sae``, ``sae`` fired on writes too, and its load was about 0.7 pF of reset gates.
+     - medium
+     - The replica trip ends a read: ``sae_a`` removes ``wl_en`` and the trip resets the access latch. ``sae`` fires on reads only and has two stages. The sizing tool has a power term (``sae``, the latch's reset after each read and the inputs' load on the bitlines, at most 40 uW at tt) and re-sized the sense amplifier with it. The replica length and trip point come from a sweep with the least split as the constraint.
+     - power row; sizing runs ``optimise_sense_energy`` and ``replica_sweep`` in sizing/chosen.json
+   * - R3-2
+     - The SR latch loaded ``out_l`` and ``out_r`` unequally, so the offset mean followed the previous data (19 mV at ff_hot).
+     - medium
+     - An equal inverter on each latch output drives a NOR-pair SR latch. The sizing tool holds the offset mean within 5 mV at every corner, from a start with ``q`` low.
+     - sizing tool's offset figure; column_read and column_margin rows (signoff/column.toml)
+   * - R3-3
+     - The 80 um small header charged ``vddp`` with a 5.9 mA peak at ff_hot.
+     - medium
+     - The small header is 20 um, and the large header's gate is driven by a buf_1, whose slower edge keeps the current through the gate's overlap capacitance down. ``vddp`` is within 0.5% of ``vdd`` when the large header turns on at ss_cold, one counted cycle after the small one.
+     - project row wake_inrush (wakeup bench, every corner); wake_up; crossing at ff, 1.98 V, -40 C
+   * - R3-4
+     - Benches, the bench generator and the plot script named the kit's install path.
+     - medium
+     - The benches include the kit cells that ``make sequencer`` writes from the kit under PDK_ROOT, with junctions added, and every script takes the kit from PDK_ROOT.
+     - CI on a clean clone
+   * - R3-5
+     - Read SNM at sf, 1.62 V, 125 C was 97 mV, and 81 mV at 1.98 V, least of 40 samples.
+     - high
+     - The sizing tool judges read SNM at an sf point at 125 C at both supplies, and at ff_hot at 1.98 V too. The chosen cell has a 0.42/0.42 access device. The replica cells follow.
+     - project rows read_snm_sf_hot and read_snm_sf_hot_1v98; the crossings run
+   * - R3-6
+     - No row read through the sense amplifier under mismatch.
+     - medium
+     - The column bench writes and reads both data values on the drawn column with cells and amplifier under mismatch, and finds the amplifier's own offset with a ladder of forced inputs.
+     - column_read and column_margin, 40 samples at every corner (signoff/column.toml)
+   * - R3-7
+     - ``rst_n`` is released straight into the sequencer's flip-flops.
+     - low
+     - Not fixed yet: the synchroniser comes with the sequencer's own bench.
+     - on signoff/pending (sequencer rows)
+   * - R3-8
+     - Repeated structures were written out flat.
+     - low
+     - The replica's 16 cells are instances of replica_cell. The control block's latches and the decoder's rows are not yet.
+     - netlist tests; the rest on signoff/pending with the sequencer work
+   * - R3-9
+     - CI took 63 minutes and 235 CPU-minutes on an idle machine, and failed on a busy one when the access bench passed its time-out.
+     - high
+     - The whole-macro decks take their operating point from a transient, the access deck is the read path alone with one drawn column, the retention bench pulls ``vddp`` down before its window instead of waiting for leakage, and every time-out is at least twice the bench's measured time.
+     - CI time in the README

@@ -18,6 +18,21 @@ Sense-amplifier offset set by the reset devices
 Sense-amplifier offset that follows the previous data
    Left to the operating point, each amplifier's output latch took a random state, and its unequal load on ``out_l`` and ``out_r`` showed up as offset spread. The offset deck now starts every amplifier from q low, and the remaining shift is reported as the mean (19.3 mV at ff_hot, sizing run ``optimise``). The worst offset to plan for is therefore abs(mean) + 3 sigma, 44.7 mV, which is under half of the 90 mV split. An inverter pair between the latch outputs and the SR latch would remove the shift. It is not in the first cut.
 
+Read SNM lost where fast NMOS meet slow PMOS, hot
+   At sf, 1.62 V, 125 C, a point of the specification's range that no locked corner holds, the first-cut cell (access 0.42/0.21, pull-down 0.45/0.21) gave a least read SNM of 97 mV over 40 samples, and 81 mV at 1.98 V (``signoff sim ... snm --corner sf_cold --at temp=125``, both supplies). The sizing tool judged read SNM only at the five corners and at 1.62 V. It now also judges an sf point at 125 C at both 1.62 V and 1.98 V, and at ff_hot at 1.98 V as well. It chose a longer access device (0.42/0.42), which gives a least of 158 mV over every process section, both temperatures and both supplies (the crossings run).
+
+Sense amplifier slow to release its losing output
+   Sized for offset and ``sae`` energy, the first power-aware amplifier (latch 3.05/0.59 and 1.1/0.59) resolved ``out_l`` in 240 ps at tt, but the losing output dipped below the buffers' threshold with the winner and took about 1.2 ns to recover through the long latch PMOS. Both SR inputs were high meanwhile, so ``q`` moved only 1.3 ns after ``sae``. The sizing tool had timed the decision at ``out_l``. It now times it at ``q``, through the buffers and the SR latch, and the amplifier was sized again.
+
+An offset bound that the energy term could not meet
+   With the power term at 40 uW (``sae``, the latch's reset after each read and the inputs' load on the bitlines), the optimiser's best amplifier met every bound but its own offset-sigma margin, 15.5 mV at ff_hot against 15 (run ``optimise_sense_energy``), and seven neighbours with larger input or reset devices missed it too (run ``polish_sense``). The sigma bound duplicated the bound that protects a read, abs(mean) + 3 sigma at most 60 mV (47.9 mV here, against a least split of a few hundred millivolts), so it was dropped and the choice evaluated again (run ``polish_sense_worst``).
+
+Replica sweep on a column without its wires
+   Once the column was drawn its schematic lost its bitline wire loads, and the first replica sweep, on schematics, saw bitlines about three times lighter than the drawn ones: splits of 0.8 to 1.2 V and full discharges. The sweep now simulates the drawn blocks as ``signoff extract`` leaves them.
+
+Sense amplifier left unreset between fast decisions
+   The column bench's first offset ladder gave the amplifier 0.6 ns of ``sae`` low between decisions. Its reset devices (0.89/0.49) left the losing output at 0.9 V, so every later decision started unbalanced and came out the same way. With the final amplifier's 0.44/0.94 reset devices even 3.6 ns was too short at sf_cold, where the losing output had recovered only to 1.53 V of 1.62. The ladder now steps every 10 ns with 8.6 ns of reset, still shorter than the 18 ns the macro gives it.
+
 Butterfly lobes beyond the stable points
    Beyond its stable points the butterfly's two curves part again and look like a lobe of the other sign. Points where a held node rises above the supply are masked.
 
@@ -36,6 +51,9 @@ Replica cells out of step with the bitcell
 Power-down domain
 -----------------
 
+In-rush from the large header's gate
+   With the small header cut to 20 um the wake-up still drew 5.7 mA from ``vdd`` at ff_hot (wakeup bench), at the edge that turns the large header on, when ``vddp`` was already within 0.5% of ``vdd``. The buf_16 pulled the 1.5 pF gate down in well under a nanosecond, and the gate's overlap capacitance to ``vdd`` drew the current. The gate is now driven by a buf_1, which takes a few nanoseconds, and the peak is 1.72 mA at ff_hot and 1.78 mA at ff, 1.98 V, -40 C.
+
 Header leakage against length
    Off-current of pfet_01v8 at ff_hot falls steeply up to L = 0.25 um and then levels off (1.16 nA/um at 0.20 um, 0.196 at 0.22, 0.043 at 0.25). L = 0.22 would meet the budget on paper but sits on the steep part of the curve, so both headers are 0.25 um long. Together they leak 27 nA at ff_hot.
 
@@ -44,6 +62,12 @@ Large header gate
 
 Benches and simulation cost
 ---------------------------
+
+The transient operating point ignores initial conditions
+   Taking the operating point from a short transient (``optran``) cut the wakeup bench from about 8 minutes to 75 s at tt, but ngspice then ignores ``.ic`` and ``.nodeset``: the preloaded word came up as zeros and ``vddp`` started at 1.1 V. Forcing cell nodes from the bench does not carry over to the drawn column, whose inner nets have other names. The benches now write what they later read, and a bench transistor pulls ``vddp`` to ground while the operating point is found and again once the macro is powered down.
+
+A kit cell opened in place of our own
+   Magic's search path holds the kit's own cells named ``write_driver`` and ``sense_amp``. A layout script that loaded ``write_driver`` by name drew onto the kit's cell and saved it back into the kit. Every layout script now creates its cell in memory before loading it, and the column reads its blocks from their GDS.
 
 Kit device expansion dominates the macro runs
    Each kit MOS instance of the combined library expands a subcircuit of about 5,300 lines with its own binned models, which costs about 1 MB and grows faster than linearly in time (500 devices parsed in 12.5 s, 2,000 in 112 s). The first macro run at tt (about 4,200 devices with the bench's flip-flops) took 1,439 s and 3.1 GB, of which about 6 minutes was parsing. The macro-level benches now use ngspice's device bypass (a third off the transient on an idle array), a coarser maximum step where only function is judged, and the reader flip-flop's D pin (1.68 fF) in place of the whole cell except in the access bench. ``signoff run`` is given as many jobs as memory allows, at 5 GB a job.

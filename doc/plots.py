@@ -3,6 +3,7 @@
 
 import argparse
 import datetime
+import os
 import shutil
 import subprocess
 import sys
@@ -12,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 IMAGES = ROOT / "doc" / "img"
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # corner: (model section, temperature in C)
 CORNERS = {
@@ -25,8 +26,8 @@ CORNERS = {
 BUTTERFLY_VDD = 1.62
 BUTTERFLY_STEP = 0.002
 
-# clk rises at 10 ns + 20 ns * edge
-READ_EDGE = 11
+# clk rises at 10 ns + 20 ns * edge; the access bench reads word 1 at edge 5
+READ_EDGE = 5
 READ_WINDOW_NS = (10 + 20 * READ_EDGE - 1, 10 + 20 * READ_EDGE + 5)
 HALF_SUPPLY = 0.9
 
@@ -36,9 +37,9 @@ READ_SIGNALS = [
     ("v(xdut.wl1)", "wl1", 0),
     ("v(xdut.xreplica.rbl)", "replica bitline", 1),
     ("v(xdut.sae)", "sae", 1),
-    ("v(xdut.xcol0.bl)", "bl, column 0", 2),
-    ("v(xdut.xcol0.blb)", "blb, column 0", 2),
-    ("v(dout0)", "dout0", 3),
+    ("v(xdut.xcol15.bl)", "bl, column 15", 2),
+    ("v(xdut.xcol15.blb)", "blb, column 15", 2),
+    ("v(dout15)", "dout15", 3),
 ]
 WAKE_SIGNALS = [
     ("v(clk)", "clk", 0),
@@ -49,7 +50,7 @@ WAKE_SIGNALS = [
     ("v(ready)", "ready", 3),
     ("v(dout0)", "dout0", 3),
 ]
-SAVED_BY_BENCHES = ("clk", "sleep", "dout0")
+SAVED_BY_BENCHES = ("clk", "sleep", "dout0", "dout15")
 BENCHES = {
     "readwave": ("benches/access.sp", READ_SIGNALS),
     "wakewave": ("benches/wakeup.sp", WAKE_SIGNALS),
@@ -219,14 +220,9 @@ def bench_deck(source, saves, vectors, data):
 
 
 def signoff_config(folder):
-    text = f"""include = "signoff/linestore.limits.toml"
+    """The project's configuration, drawn blocks included, with the plot benches."""
+    text = f"""include = "signoff/linestore.toml"
 name = "runplots"
-[library]
-cells = ["bitcell", "precharge", "bitline_hold", "write_driver", "sense_amp", "row_decoder", "control", "replica", "output", "clamps", "header"]
-schematic = "cells/{{cell}}.spice"
-[[cell]]
-name = "sequencer"
-schematic = "build/sequencer/sequencer.spice"
 """
     for bench in BENCHES:
         deck = (folder / f"{bench}.sp").relative_to(ROOT)
@@ -396,7 +392,7 @@ def main():
                    events=[(clock_ns, f"clk edge {READ_EDGE}")])
 
         sleep_edge_ns = 1e9 * first_crossing(wake_time, wake_values[1], HALF_SUPPLY, False)
-        draw_waves(plt, wake_time, wake_values, WAKE_SIGNALS, (0, wake_time[-1] * 1e9),
+        draw_waves(plt, wake_time, wake_values, WAKE_SIGNALS, (sleep_edge_ns - 40, wake_time[-1] * 1e9),
                    "Wake-up from power-down and first read of word 3, tt, 1.8 V, 27 C",
                    "wake_up.png", label + ", signoff sim wakewave tt",
                    events=[(sleep_edge_ns, "sleep falls")])

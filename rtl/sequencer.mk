@@ -14,7 +14,8 @@ $(SEQUENCER_DIR)/sequencer.json: rtl/sequencer.sv rtl/synth.tcl
 	TMPDIR=/tmp yosys -q -l $(SEQUENCER_DIR)/yosys.log -c rtl/synth.tcl
 
 $(SEQUENCER_DIR)/sequencer.spice: $(SEQUENCER_DIR)/sequencer.json rtl/netlist_spice.py
-	$(PYTHON) rtl/netlist_spice.py $< $@ --cells $(SEQUENCER_DIR)/sky130_fd_sc_hd_cells.spice
+	$(PYTHON) rtl/netlist_spice.py $< $@ --cells $(SEQUENCER_DIR)/sky130_fd_sc_hd_cells.spice \
+		--bench-cells sky130_fd_sc_hd__dfxtp_1
 
 # The testbench runs on the RTL, then on the synthesised netlist with the default dwells.
 sequencer_test: $(SEQUENCER_DIR)/sequencer.json

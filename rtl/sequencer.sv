@@ -102,13 +102,14 @@ module sequencer #(
     end
 
     // Output drivers
-    // The large header's gate is about 1.5 pF, hence buf_16.
+    // The large header's 1.5 pF gate is driven by buf_1 on purpose: a buf_16 edge drew 5.7 mA from vdd
+    // through the gate's overlap capacitance, past the 2 mA in-rush bound.
     sky130_fd_sc_hd__buf_2  ready_driver      (.A(step[0]), .X(ready));
     sky130_fd_sc_hd__buf_4  iso_driver        (.A(step[1]), .X(iso));
     sky130_fd_sc_hd__buf_2  clamp_driver      (.A(step[1]), .X(clamp));
     sky130_fd_sc_hd__buf_2  periph_rst_driver (.A(step[1]), .X(periph_rst));
     sky130_fd_sc_hd__inv_2  hold_driver       (.A(step[1]), .Y(hold_n));
     sky130_fd_sc_hd__buf_4  small_driver      (.A(step[3]), .X(hdr_small_n));
-    sky130_fd_sc_hd__buf_16 large_driver      (.A(step[2]), .X(hdr_large_n));
+    sky130_fd_sc_hd__buf_1  large_driver      (.A(step[2]), .X(hdr_large_n));
 
 endmodule

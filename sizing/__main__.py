@@ -44,7 +44,80 @@ def command_optimise(options):
     print(json.dumps(run))
 
 
+def command_polish(options):
+    """The optimiser's choice and a few neighbours of it, evaluated as the
+    optimiser does; the least-cost feasible one replaces the record."""
+    from .optimise import SenseBlock, summary
+
+    chosen = json.loads(Path(options.chosen).read_text())
+    record = chosen["sense_amp"]
+    base = dict(record["sizes"])
+    candidates = [base]
+    for text in options.candidate:
+        sizes = dict(base)
+        for item in text.split(","):
+            name, value = item.split("=")
+            if name not in sizes:
+                sys.exit(f"unknown size {name}")
+            sizes[name] = float(value)
+        candidates.append(sizes)
+    runner = Runner(RUN_FOLDER / options.folder, options.processes)
+    try:
+        block = SenseBlock(runner, record["settings"]["mismatch_seed"] + 1)
+        tuples = [tuple(sizes[v] for v in block.variables) for sizes in candidates]
+        entries = block.evaluate(tuples)
+    finally:
+        runner.close()
+    for sizes, entry in zip(tuples, entries):
+        short = {name: round(check["violation"], 4) for name, check in entry["checks"].items()
+                 if check["violation"]}
+        print(f"{sizes}: cost {entry['cost']:.2f}, missed {short or 'nothing'}")
+    best = min(range(len(tuples)), key=lambda index: entries[index]["cost"])
+    command = "python3 -m sizing " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    result = summary(block, tuples[best], entries[best])
+    result.pop("best_cost_by_generation")
+    chosen["sense_amp"] = {**record, **result, "polish": {
+        "command": command, "optimised": {"sizes": record["sizes"], "feasible": record["feasible"]},
+        "run": {"cpu_seconds": round(runner.cpu_seconds, 1), "ngspice_runs": runner.runs}}}
+    Path(options.chosen).write_text(json.dumps(chosen, indent=2) + "\n")
+    print(f"chosen: {tuples[best]}")
+
+
+def command_replica(options):
+    from . import replica
+
+    chosen = json.loads(Path(options.chosen).read_text())
+    offset = max(values["sa_offset_worst_mv"] for values in chosen["sense_amp"]["corners"].values())
+    counts = [int(value) for value in options.counts.split(",")]
+    widths = [float(value) for value in options.trip_widths.split(",")]
+    runner = Runner(RUN_FOLDER / options.folder, options.processes)
+    try:
+        results = replica.sweep(runner, counts, widths)
+    finally:
+        runner.close()
+    pick = replica.choose(results, offset)
+    command = "python3 -m sizing " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    table = [{"count": count, "trip_p": trip_p, "corners": by_corner}
+             for (count, trip_p), by_corner in sorted(results.items())]
+    chosen["replica"] = {
+        "command": command, "kit": KIT, "split_floor_mv": max(replica.SPLIT_FLOOR_MV, offset),
+        "count": pick[0] if pick else None, "trip_p": pick[1] if pick else None,
+        "feasible": pick is not None, "candidates": table,
+        "run": {"cpu_seconds": round(runner.cpu_seconds, 1), "ngspice_runs": runner.runs},
+    }
+    Path(options.chosen).write_text(json.dumps(chosen, indent=2) + "\n")
+    for entry in table:
+        least = min(v["bitline_split_mv"] for v in entry["corners"].values())
+        swing = max(v["bitline_swing_mv"] for v in entry["corners"].values())
+        slowest = max(v["access_ns"] for v in entry["corners"].values())
+        print(f"k {entry['count']:2d} trip_p {entry['trip_p']:4g}: least split {least:6.1f} mV, "
+              f"largest swing {swing:6.1f} mV, slowest access {slowest:5.3f} ns")
+    print(f"chosen: {pick}")
+
+
 def command_apply(options):
+    from . import replica
+
     chosen = json.loads(Path(options.chosen).read_text())
     pairs = (
         (ROOT / "cells" / "bitcell.spice", netlist.BITCELL_DEVICES, chosen["cell"]["sizes"]),
@@ -52,6 +125,11 @@ def command_apply(options):
     )
     for path, devices, sizes in pairs:
         path.write_text(netlist.resize(path.read_text(), devices, sizes))
+        print(f"wrote {path.relative_to(ROOT)}")
+    if chosen.get("replica", {}).get("feasible"):
+        path = ROOT / "cells" / "replica.spice"
+        path.write_text(replica.replica_netlist(path.read_text(), chosen["replica"]["count"],
+                                                chosen["replica"]["trip_p"]))
         print(f"wrote {path.relative_to(ROOT)}")
 
 
@@ -71,7 +149,8 @@ def command_rowcheck(options):
     table = {}
     for name, (corner, job) in jobs.items():
         block = parse.candidates(job.result(), 1)[0]
-        values = figures.cell_figures(block, options.samples, corner.write_only)
+        values = figures.cell_figures(block, options.samples, corner.write_only,
+                                       len(corner.snm_supplies))
         table[name] = {k: v for k, v in values.items() if not isinstance(v, list)}
     runner.close()
     record = {"samples": options.samples, "mismatch_seed": options.mismatch_seed,
@@ -108,6 +187,22 @@ def main(argv=None):
     apply = commands.add_parser("apply", help="write the chosen sizes into the cell netlists")
     apply.add_argument("--chosen", default=str(CHOSEN))
     apply.set_defaults(run=command_apply)
+
+    polish = commands.add_parser("polish", help="the sense amplifier's choice and given neighbours")
+    polish.add_argument("--candidate", action="append", default=[],
+                        help="sizes that differ from the choice, as name=value,name=value")
+    polish.add_argument("--processes", type=int, default=4)
+    polish.add_argument("--folder", default="polish")
+    polish.add_argument("--chosen", default=str(CHOSEN))
+    polish.set_defaults(run=command_polish)
+
+    sweep = commands.add_parser("replica", help="replica length and trip point against the split")
+    sweep.add_argument("--counts", default="4,8,16")
+    sweep.add_argument("--trip-widths", default="1.26,2.52")
+    sweep.add_argument("--processes", type=int, default=4)
+    sweep.add_argument("--folder", default="replica")
+    sweep.add_argument("--chosen", default=str(CHOSEN))
+    sweep.set_defaults(run=command_replica)
 
     bench = commands.add_parser("bench", help="write the signoff SNM bench")
     bench.add_argument("--out", default=str(ROOT / "benches" / "snm.sp"))

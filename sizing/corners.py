@@ -6,6 +6,9 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = "sky130A"
 
 
+SNM_VDD = 1.62
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -13,12 +16,13 @@ class Corner:
     vdd: float
     temp: float
     write_only: bool = False
+    snm_supplies: tuple = (SNM_VDD,)
 
 
 CORNERS = (
     Corner("tt", "tt", 1.80, 27),
     Corner("ss_cold", "ss", 1.62, -40),
-    Corner("ff_hot", "ff", 1.98, 125),
+    Corner("ff_hot", "ff", 1.98, 125, snm_supplies=(SNM_VDD, 1.98)),
     Corner("sf_cold", "sf", 1.62, -40),
     Corner("fs_hot", "fs", 1.62, 125),
 )
@@ -27,8 +31,11 @@ CORNERS = (
 # low supply is the hardest point to write. It is judged on write trip only.
 WRITE_CORNER = Corner("fs_cold", "fs", 1.62, -40, write_only=True)
 
-ALL_POINTS = CORNERS + (WRITE_CORNER,)
-SNM_VDD = 1.62
+# Its mirror for stability: fast NMOS with slow PMOS, hot, where the read SNM
+# is least, and lower at 1.98 V than at 1.62 V.
+SNM_CORNER = Corner("sf_hot", "sf", 1.98, 125, snm_supplies=(SNM_VDD, 1.98))
+
+ALL_POINTS = CORNERS + (WRITE_CORNER, SNM_CORNER)
 
 
 def corner_by_name(name):

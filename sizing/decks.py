@@ -1,4 +1,4 @@
-from .corners import KIT, PDK_ROOT, SNM_VDD, lib_line
+from .corners import KIT, PDK_ROOT, lib_line
 
 CELL_VARS = ("w_pd", "l_pd", "w_pg", "l_pg", "w_pu", "l_pu")
 SENSE_VARS = ("w_in", "l_in", "w_ln", "w_lp", "l_lat", "w_tail", "w_rst", "l_rst")
@@ -14,6 +14,11 @@ SENSE_RANGE = 0.25
 SENSE_STEPS = 7
 SENSE_OVERDRIVE = 0.02
 SENSE_SETTLE = 0.7e-9
+DECISION_STOP = 1.5e-9
+SAE_FALL = 1.95e-9
+RESET_END = 2.7e-9
+SWING_FALL = 2.8e-9
+SWING_RISE = 3.8e-9
 SENSE_STEP = 10e-12
 SAE_RISE = 0.1e-9
 
@@ -47,14 +52,18 @@ def bitcell_subckt():
 
 def sense_amp_subckt():
     fixed = [
-        ("xsa_n1", "q", "out_l", "sr_a", "vss", "n", 0.84, 0.15),
-        ("xsa_n2", "sr_a", "q_n", "vss", "vss", "n", 0.84, 0.15),
-        ("xsa_p1", "q", "out_l", "vddp", "vdd", "p", 0.84, 0.15),
-        ("xsa_p2", "q", "q_n", "vddp", "vdd", "p", 0.42, 0.15),
-        ("xsb_n1", "q_n", "out_r", "sr_b", "vss", "n", 0.84, 0.15),
-        ("xsb_n2", "sr_b", "q", "vss", "vss", "n", 0.84, 0.15),
-        ("xsb_p1", "q_n", "out_r", "vddp", "vdd", "p", 0.84, 0.15),
-        ("xsb_p2", "q_n", "q", "vddp", "vdd", "p", 0.42, 0.15),
+        ("xbuf_ln", "set", "out_l", "vss", "vss", "n", 0.42, 0.15),
+        ("xbuf_lp", "set", "out_l", "vddp", "vdd", "p", 0.84, 0.15),
+        ("xbuf_rn", "rst", "out_r", "vss", "vss", "n", 0.42, 0.15),
+        ("xbuf_rp", "rst", "out_r", "vddp", "vdd", "p", 0.84, 0.15),
+        ("xsa_ns", "q_n", "set", "vss", "vss", "n", 0.84, 0.15),
+        ("xsa_nq", "q_n", "q", "vss", "vss", "n", 0.42, 0.15),
+        ("xsa_pq", "sa_m", "q", "vddp", "vdd", "p", 1.26, 0.15),
+        ("xsa_ps", "q_n", "set", "sa_m", "vdd", "p", 1.26, 0.15),
+        ("xsb_nr", "q", "rst", "vss", "vss", "n", 0.84, 0.15),
+        ("xsb_nq", "q", "q_n", "vss", "vss", "n", 0.42, 0.15),
+        ("xsb_pq", "sb_m", "q_n", "vddp", "vdd", "p", 1.26, 0.15),
+        ("xsb_pr", "q", "rst", "sb_m", "vdd", "p", 1.26, 0.15),
     ]
     lines = [
         ".subckt sense_amp bl blb sae q vddp vdd vss",
@@ -240,11 +249,13 @@ def cell_deck(corner, candidates, seed=1, samples=CELL_SAMPLES, kit=KIT, root=PD
     lines += [".param " + " ".join(f"{v}={fmt(x)}" for v, x in zip(CELL_VARS, candidates[0]))]
     lines.append(bitcell_subckt())
     lines += cell_circuit(names, fmt(corner.vdd))
-    lines += [".control", "set num_threads=1", f"set vs = {fmt(SNM_VDD)}", f"set vc = {fmt(corner.vdd)}"]
+    lines += [".control", "set num_threads=1", f"set vc = {fmt(corner.vdd)}"]
     for index, values in enumerate(candidates):
         lines += candidate_lines(index, CELL_VARS, values)
         if not corner.write_only:
-            lines += snm_control(names)
+            for supply in corner.snm_supplies:
+                lines += [f"set vs = {fmt(supply)}"]
+                lines += snm_control(names)
             lines += current_control(names)
         lines += write_control(names)
         lines += ["destroy all"]
@@ -281,18 +292,19 @@ def sense_circuit(names, vdd):
     common = vdd - 0.05
     lines = [
         f"vsup vdd 0 {fmt(vdd)}",
-        f"vcm cm 0 {fmt(common)}",
-        f"vsae sae 0 pulse(0 {fmt(vdd)} {SAE_RISE:g} 50p 50p 5n 10n)",
+        # after the decisions both inputs fall to 0 and come back with sae
+        # low, as a bitline does on a write, for the input's charge
+        f"vcm cm 0 dc {fmt(common)} pwl(0 {fmt(common)} {SWING_FALL:g} {fmt(common)} "
+        f"{SWING_FALL + 0.1e-9:g} 0 {SWING_RISE:g} 0 {SWING_RISE + 0.1e-9:g} {fmt(common)})",
+        f"vsae sae 0 pulse(0 {fmt(vdd)} {SAE_RISE:g} 50p 50p 1.8n 10n)",
     ]
     for name in names:
         lines += [
             f"vd_{name} in_{name} cm 0",
             f"{name} in_{name} cm sae q_{name} vdd vdd 0 sense_amp",
         ]
-    # The output latch loads out_l and out_r unequally, so its state shifts
-    # the offset. Every amplifier starts from q low, as after reading a 0;
-    # left to the operating point, each would pick a state at random and
-    # the shift would show up as spread.
+    # every amplifier starts from q low, as after reading a 0, so that any
+    # shift the output latch's state gives shows in the offset mean
     states = " ".join(f"v(q_{name})=0 v({name}.q_n)={fmt(vdd)}" for name in names)
     lines.append(f".nodeset {states}")
     return lines
@@ -331,15 +343,32 @@ def sense_control(names, vdd):
             f"let drive = ($hi_{name}) + {SENSE_OVERDRIVE}",
             f"alter vd_{name} dc = $&drive",
         ]
-    lines += ["* decision time", f"tran {SENSE_STEP:g} {settle} 0 {SENSE_STEP:g}"]
+    lines += ["* decision time", f"tran {SENSE_STEP:g} {DECISION_STOP:g} 0 {SENSE_STEP:g}",
+              "* charge that the sae edge draws, each amplifier",
+              f"meas tran sae_charge integ i(vsae) from=0 to={SAE_RISE + 0.3e-9:g}",
+              f"let energy = -1e15 * sae_charge * {fmt(vdd)} / {len(names)}",
+              'echo "sae_energy_fj = $&energy"']
+    # Decision time runs to the SR latch's q, not to out_l alone: the losing
+    # output dips with the winner before the latch PMOS restore it, and q
+    # moves only once it has recovered past the buffer's threshold.
     for name in names:
         lines += [
-            f"let below = v({name}.out_l) lt {half}",
-            f"let decided = vecmin(time + 1 - below)",
+            f"let above = v(q_{name}) gt {half}",
+            "let decided = vecmin(time + 1 - above)",
             f"let delay = 1e12 * (decided - {SAE_RISE:g} - 25e-12)",
             'echo "sa_decision_ps = $&delay"',
         ]
-    lines += ["destroy all"]
+    lines += ["destroy all",
+              f"tran {SENSE_STEP:g} {SWING_RISE + 0.5e-9:g} 0 {SENSE_STEP:g}",
+              "* charge that the reset after a decision draws from the supply, each amplifier",
+              f"meas tran reset_charge integ i(vsup) from={SAE_FALL - 0.05e-9:g} to={RESET_END:g}",
+              f"let energy = -1e15 * reset_charge * {fmt(vdd)} / {len(names)}",
+              'echo "reset_energy_fj = $&energy"',
+              "* charge that one input draws as its bitline is restored after a write",
+              f"meas tran input_charge integ i(vcm) from={SWING_RISE:g} to={SWING_RISE + 0.5e-9:g}",
+              f"let energy = -1e15 * input_charge * {fmt(vdd)} / {2 * len(names)}",
+              'echo "input_energy_fj = $&energy"',
+              "destroy all"]
     return lines
 
 

@@ -37,8 +37,11 @@ def flags(block, name, count, bad):
     return sum(1 for value in take(block, name, count) if value == bad)
 
 
-def cell_figures(block, samples, write_only=False):
+def cell_figures(block, samples, write_only=False, supplies=1):
     """Figures of one candidate at one corner from the cell deck.
+
+    The read butterfly is printed once for each SNM supply, every sample in
+    turn, and a sample's read SNM is its least over the supplies.
 
     A cell that starts the write sweep already flipped, or is found in the
     wrong state after the read or hold operating point, lost its data and
@@ -58,7 +61,9 @@ def cell_figures(block, samples, write_only=False):
 
     upsets += flags(block, "read_state_ok", samples, 0)
     upsets += flags(block, "hold_state_ok", samples, 0)
-    snm = worst_lobes(take(block, "snm_lobe_a_mv", samples), take(block, "snm_lobe_b_mv", samples))
+    count = samples * supplies
+    lobes = worst_lobes(take(block, "snm_lobe_a_mv", count), take(block, "snm_lobe_b_mv", count))
+    snm = [min(lobes[sample::samples]) for sample in range(samples)]
     current = take(block, "read_current_ua", samples)
     result.update({
         "upsets": upsets,
@@ -72,17 +77,44 @@ def cell_figures(block, samples, write_only=False):
     return result
 
 
+# 16 amplifiers on sae, which fires on reads, every other cycle at 50 MHz;
+# writes, the other cycles, swing one input of each fully
+AMPLIFIERS = 16
+READ_RATE_HZ = 25e6
+WRITE_RATE_HZ = 25e6
+
+
+def sae_power_uw(energy_fj):
+    return AMPLIFIERS * energy_fj * 1e-15 * READ_RATE_HZ * 1e6
+
+
+def input_power_uw(energy_fj):
+    """The share of write power that the amplifiers' inputs add to the
+    bitlines. Reads swing a bitline a few hundred mV and are left out."""
+    return AMPLIFIERS * energy_fj * 1e-15 * WRITE_RATE_HZ * 1e6
+
+
 def sense_figures(block, samples):
     offsets = take(block, "sa_offset_mv", samples)
     delays = take(block, "sa_decision_ps", samples)
+    energy = take(block, "sae_energy_fj", 1)[0]
+    input_energy = take(block, "input_energy_fj", 1)[0]
+    reset_energy = take(block, "reset_energy_fj", 1)[0]
     centre = mean(offsets)
     spread = sigma(offsets)
     return {
         "sa_offset_mv": offsets,
         "sa_offset_mean_mv": centre,
+        "sa_offset_abs_mean_mv": abs(centre),
         "sa_offset_sigma_mv": spread,
         "sa_offset_worst_mv": abs(centre) + 3 * spread,
         "sa_decision_ps": max(delays),
+        "sae_energy_fj": energy,
+        "sae_power_uw": sae_power_uw(energy),
+        "input_energy_fj": input_energy,
+        "reset_energy_fj": reset_energy,
+        "sense_power_uw": (sae_power_uw(energy + reset_energy)
+                           + input_power_uw(input_energy)),
     }
 
 

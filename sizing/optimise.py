@@ -22,7 +22,8 @@ SENSE_BOUNDS = {
 }
 
 # Limits the optimiser holds at the worst corner, with margin over the rows.
-# name: (figure, 'min' or 'max' limit, value, corners it is judged at)
+# name: (figure, 'min' or 'max' limit, value, corners it is judged at: every
+# corner that measures the figure, or "tt" alone)
 CELL_LIMITS = {
     "read_snm": ("snm_m3s_mv", "min", 120.0, "cell"),
     "write_trip": ("write_m3s_mv", "min", 150.0, "all"),
@@ -30,10 +31,14 @@ CELL_LIMITS = {
     "read_current": ("read_current_ua", "min", 20.0, "cell"),
     "upsets": ("upsets", "max", 0.0, "all"),
 }
+# The worst offset, abs(mean) + 3 sigma, is what a read's split must clear.
 SENSE_LIMITS = {
-    "offset_sigma": ("sa_offset_sigma_mv", "max", 12.0, "cell"),
     "offset_worst": ("sa_offset_worst_mv", "max", 60.0, "cell"),
-    "decision_time": ("sa_decision_ps", "max", 500.0, "cell"),
+    "offset_mean": ("sa_offset_abs_mean_mv", "max", 5.0, "cell"),
+    "decision_time": ("sa_decision_ps", "max", 600.0, "cell"),
+    # the power term: sae, the latch's reset after each read and the inputs'
+    # load on the bitlines, their share of the 250 uW read and write power at tt
+    "sense_power": ("sense_power_uw", "max", 40.0, "tt"),
 }
 PENALTY = 100.0
 
@@ -45,8 +50,9 @@ def snap(values):
 def violations(by_corner, limits):
     """Normalised shortfall of every limit at its worst corner (0 if met)."""
     result = {}
-    for name, (figure, kind, limit, _) in limits.items():
-        corner, value = figures.worst(by_corner, figure, "min" if kind == "min" else "max")
+    for name, (figure, kind, limit, where) in limits.items():
+        judged = {"tt": by_corner["tt"]} if where == "tt" else by_corner
+        corner, value = figures.worst(judged, figure, "min" if kind == "min" else "max")
         short = (limit - value) if kind == "min" else (value - limit)
         scale = abs(limit) or 1.0
         result[name] = {"corner": corner, "value": value, "limit": limit,
@@ -157,7 +163,7 @@ class CellBlock(Block):
         return decks.cell_deck(corner, candidates, self.seed, self.samples, self.kit, self.root)
 
     def reduce(self, block, corner):
-        return figures.cell_figures(block, self.samples, corner.write_only)
+        return figures.cell_figures(block, self.samples, corner.write_only, len(corner.snm_supplies))
 
 
 class SenseBlock(Block):

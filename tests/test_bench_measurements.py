@@ -56,7 +56,8 @@ def measurement_lines(bench):
 
 
 def stub_deck(bench, stop_ns, step_ns, dout=None, sleep=None, sae=None, columns=None,
-              vddp=None, supply_ua=None, load_ua=None):
+              vddp=None, supply_ua=None, load_ua=None, inner=None):
+    """inner: more waveforms of nets inside the macro, by name."""
     dout = dout or [[(0.0, 0.0)]] * BITS
     columns = columns or [([(0.0, VDD)], [(0.0, VDD)])] * BITS
     lines = [f"* stub macro for the {bench} measurements",
@@ -71,6 +72,7 @@ def stub_deck(bench, stop_ns, step_ns, dout=None, sleep=None, sae=None, columns=
     lines += ["xdut vdd dut", "", ".subckt dut vdd",
               f"vsae sae 0 {source(sae or [(0.0, 0.0)])}",
               f"vvddp vddp 0 {source(vddp or [(0.0, VDD)])}"]
+    lines += [f"v{name} {name} 0 {source(points)}" for name, points in (inner or {}).items()]
     lines += [f"xcol{bit} vdd column{bit}" for bit in range(BITS)]
     lines.append(".ends dut")
     for bit, (bl, blb) in enumerate(columns):
@@ -195,10 +197,10 @@ def split_waveforms(splits_mv, sae_missing=()):
     return sae, columns
 
 
-def access_deck(delays_ns=None, splits_mv=None, missing=(), sae_missing=()):
-    sae, columns = split_waveforms(splits_mv or {}, sae_missing)
+def access_deck(delays_ns=None, splits_mv=None, missing=(), sae_missing=(), columns=None, wl1=None):
+    sae, split_columns = split_waveforms(splits_mv or {}, sae_missing)
     return stub_deck("access", ACCESS_STOP_NS, 0.1, dout=access_waveforms(delays_ns or {}, missing),
-                     sae=sae, columns=columns)
+                     sae=sae, columns=columns or split_columns, inner={"wl1": wl1 or [(0.0, 0.0)]})
 
 
 LATE_BITS = [
@@ -258,6 +260,34 @@ def test_bitline_split_fails_when_sae_never_rises(tmp_path, read):
     assert_no_figure(output, figures, "bitline_split_mv")
 
 
+@pytest.mark.parametrize("deeper", ["bl", "blb"])
+def test_bitline_swing_is_the_critical_columns_deepest_dip(tmp_path, deeper):
+    first = edge_ns(ACCESS_READS[0][0])
+    dips = {"bl": 1.25, "blb": 1.45} if deeper == "bl" else {"bl": 1.45, "blb": 1.25}
+    columns = [([(0.0, VDD)], [(0.0, VDD)]) for _ in range(BITS)]
+    # another column dips deeper, and column 15 dips deeper still before the reads
+    columns[3] = ([(0.0, VDD), (first + 5, VDD), (first + 6, 0.2), (first + 8, VDD)], [(0.0, VDD)])
+    critical = []
+    for line in ("bl", "blb"):
+        points = [(0.0, VDD), (first - 30, VDD), (first - 29, 0.1), (first - 25, VDD),
+                  (first + 21, VDD), (first + 22, dips[line]), (first + 23, VDD)]
+        critical.append(points)
+    columns[generate.CRITICAL_COLUMN] = tuple(critical)
+    output, figures = simulate(tmp_path, access_deck(columns=columns))
+    assert figures["bitline_swing_mv"] == pytest.approx(550.0, abs=1.0), output
+
+
+def test_wordline_to_sae_is_taken_on_the_last_read(tmp_path):
+    edge = ACCESS_READS[-1][0]
+    t = edge_ns(edge)
+    # sae rises at t + SAE_NS; an earlier wordline pulse on another read must not count
+    wl1 = [(0.0, 0.0), (edge_ns(edge - 2), 0.0), (edge_ns(edge - 2) + 0.1, VDD),
+           (edge_ns(edge - 2) + 2, VDD), (edge_ns(edge - 2) + 2.1, 0.0),
+           (t + 0.2, 0.0), (t + 0.3, VDD), (t + 2, VDD), (t + 2.1, 0.0)]
+    output, figures = simulate(tmp_path, access_deck(wl1=wl1))
+    assert figures["wl_sae_ns"] == pytest.approx(SAE_NS - 0.25, abs=0.01), output
+
+
 # wake-up
 
 WAKE_RELEASE_NS = edge_ns(generate.WAKE_SLEEP_EDGE)
@@ -265,7 +295,8 @@ WAKE_STOP_NS = edge_ns(generate.WAKE_SLEEP_EDGE + 8)
 WAKE_ONES = [index for index in range(BITS) if bit(generate.WAKE_DATA, index)]
 
 
-def wake_deck(delays_ns=None, stuck=(), stray=(), stop_ns=WAKE_STOP_NS, sleep_falls=True):
+def wake_deck(delays_ns=None, stuck=(), stray=(), stop_ns=WAKE_STOP_NS, sleep_falls=True,
+              supply_ua=None, inner=None, vddp=None):
     """Every one of WAKE_DATA rises 30 ns after sleep falls unless delays_ns says otherwise."""
     delays_ns = delays_ns or {}
     sleep = [(0.0, VDD)]
@@ -278,7 +309,8 @@ def wake_deck(delays_ns=None, stuck=(), stray=(), stop_ns=WAKE_STOP_NS, sleep_fa
             cross = WAKE_RELEASE_NS + CLOCK_50_NS + delays_ns.get(index, 30.0)
             swing(points, cross, VDD)
         dout.append(points)
-    return stub_deck("wakeup", stop_ns, 0.25, dout=dout, sleep=sleep)
+    return stub_deck("wakeup", stop_ns, 0.25, dout=dout, sleep=sleep, supply_ua=supply_ua,
+                     inner=inner, vddp=vddp)
 
 
 @pytest.mark.parametrize("last_bit", [WAKE_ONES[0], WAKE_ONES[-1]])
@@ -305,6 +337,41 @@ def test_wake_time_fails_when_a_bit_never_rises(tmp_path):
 def test_wake_time_fails_when_sleep_never_falls(tmp_path):
     output, figures = simulate(tmp_path, wake_deck(sleep_falls=False))
     assert_no_figure(output, figures, "wake_ns")
+
+
+ACCESS_EDGE_NS = WAKE_RELEASE_NS + 70
+
+
+def inrush_deck(peaks_ma, access=True):
+    """Current pulses after sleep falls, 5 mA at the first access edge (pclk
+    rising), and 8 mA before sleep falls."""
+    supply = [(0.0, 0.0), (WAKE_RELEASE_NS - 20, 0.0), (WAKE_RELEASE_NS - 19.9, 8000.0),
+              (WAKE_RELEASE_NS - 19, 8000.0), (WAKE_RELEASE_NS - 18.9, 0.0)]
+    for start, peak in peaks_ma:
+        supply += [(WAKE_RELEASE_NS + start, 0.0), (WAKE_RELEASE_NS + start + 0.5, peak * 1e3),
+                   (WAKE_RELEASE_NS + start + 1.0, 0.0)]
+    supply += [(ACCESS_EDGE_NS, 0.0), (ACCESS_EDGE_NS + 0.3, 5000.0), (ACCESS_EDGE_NS + 1.0, 0.0)]
+    pclk = [(0.0, 0.0)]
+    if access:
+        pclk += [(ACCESS_EDGE_NS - 0.05, 0.0), (ACCESS_EDGE_NS + 0.05, VDD)]
+    large = [(0.0, VDD), (WAKE_RELEASE_NS + 40, VDD), (WAKE_RELEASE_NS + 40.1, 0.0)]
+    vddp = [(0.0, 0.0), (WAKE_RELEASE_NS + 20, 0.0), (WAKE_RELEASE_NS + 40, 1.71),
+            (WAKE_RELEASE_NS + 41, VDD)]
+    return wake_deck(supply_ua=supply, vddp=vddp, inner={"pclk": pclk, "hdr_large_n": large})
+
+
+@pytest.mark.parametrize("peaks", [[(25, 1.5), (45, 0.8)], [(25, 0.8), (45, 1.5)]],
+                         ids=["peak-first", "peak-last"])
+def test_inrush_is_the_peak_before_the_first_access(tmp_path, peaks):
+    output, figures = simulate(tmp_path, inrush_deck(peaks))
+    assert figures["inrush_ma"] == pytest.approx(1.5, abs=0.01), output
+    # vddp is 1.7145 V of 1.8 when the large header's gate passes half the supply
+    assert figures["vddp_short_pct"] == pytest.approx(100 * (1 - 1.7145 / VDD), abs=0.02), output
+
+
+def test_inrush_fails_when_no_access_follows(tmp_path):
+    output, figures = simulate(tmp_path, inrush_deck([(25, 1.5)], access=False))
+    assert_no_figure(output, figures, "inrush_ma")
 
 
 # retention current

@@ -16,11 +16,13 @@ def sizes(path, pattern):
 
 def test_replica_cells_follow_the_bitcell():
     cell = sizes("cells/bitcell.spice", r"x(pg|pd|pu)_q")
-    replica = sizes("cells/replica.spice", r"xrc\d+_(pg|pgb|pd|pu)")
-    assert len(replica) == 64
+    replica = sizes("cells/replica_cell.spice", r"x(pg|pgb|pd|pu)")
+    assert len(replica) == 4
     for name, size in replica.items():
-        role = name.split("_")[1].rstrip("b")
-        assert size == cell[f"x{role}_q"], name
+        assert size == cell[f"{name.rstrip('b')}_q"], name
+    instances = [line for line in (ROOT / "cells" / "replica.spice").read_text().splitlines()
+                 if line.endswith(" replica_cell")]
+    assert len(instances) == 16
 
 
 def test_no_multiplier_on_our_own_subcircuits():

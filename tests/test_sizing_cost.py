@@ -30,15 +30,21 @@ def test_every_feasible_point_beats_every_infeasible_one():
 
 
 def test_violation_sign():
-    by_corner = {"tt": {"sa_offset_sigma_mv": 15.0, "sa_offset_worst_mv": 50.0, "sa_decision_ps": 100.0},
-                 "ss_cold": {"sa_offset_sigma_mv": 9.0, "sa_offset_worst_mv": 70.0, "sa_decision_ps": 600.0}}
+    by_corner = {"tt": {"sa_offset_sigma_mv": 18.0, "sa_offset_worst_mv": 50.0, "sa_decision_ps": 100.0,
+                        "sa_offset_abs_mean_mv": 2.0, "sense_power_uw": 50.0},
+                 "ss_cold": {"sa_offset_sigma_mv": 9.0, "sa_offset_worst_mv": 70.0, "sa_decision_ps": 720.0,
+                             "sa_offset_abs_mean_mv": 6.0, "sense_power_uw": 80.0}}
     checks = optimise.violations(by_corner, optimise.SENSE_LIMITS)
-    assert checks["offset_sigma"]["corner"] == "tt"
-    assert checks["offset_sigma"]["violation"] == pytest.approx(3 / 12)
+    assert checks["offset_mean"]["corner"] == "ss_cold"
+    assert checks["offset_mean"]["violation"] == pytest.approx(1 / 5)
+    # power is judged at tt alone, where the specification sets it
+    assert checks["sense_power"]["corner"] == "tt"
+    assert checks["sense_power"]["violation"] == pytest.approx(10 / 40)
+    assert "offset_sigma" not in checks
     assert checks["offset_worst"]["corner"] == "ss_cold"
     assert checks["offset_worst"]["violation"] == pytest.approx(10 / 60)
     assert checks["decision_time"]["corner"] == "ss_cold"
-    assert checks["decision_time"]["violation"] == pytest.approx(100 / 500)
+    assert checks["decision_time"]["violation"] == pytest.approx(120 / 600)
 
 
 def test_snap_to_grid():

@@ -37,6 +37,18 @@ def test_worst_sample_either_order():
         assert result["write_min_mv"] == 400
 
 
+def test_snm_at_two_supplies_takes_each_samples_least():
+    # samples 0 and 1 at the first supply, then at the second
+    low_second = block([300, 250, 120, 280], [310, 260, 130, 270], [500, 500])
+    low_first = block([120, 280, 300, 250], [130, 270, 310, 260], [500, 500])
+    for lobes in (low_second, low_first):
+        result = figures.cell_figures(lobes, 2, supplies=2)
+        assert result["read_snm_mv"] == [120, 250]
+        assert result["snm_min_mv"] == 120
+    with pytest.raises(SimulationError):
+        figures.cell_figures(block([300, 250], [310, 260], [500, 500]), 2, supplies=2)
+
+
 def test_flipped_start_or_lost_state_counts_as_upset():
     flipped = figures.cell_figures(block([200, 200], [200, 200], [500, 500], flipped=[0, 1]), 2)
     lost = figures.cell_figures(block([200, 200], [200, 200], [500, 500], held=[1, 0]), 2)
@@ -76,10 +88,20 @@ def test_write_only_point_is_judged_for_write_trip():
 
 def test_sense_figures():
     result = figures.sense_figures({"sa_offset_mv": [-3.0, 3.0, -6.0, 6.0],
-                                    "sa_decision_ps": [90.0, 300.0, 120.0, 80.0]}, 4)
+                                    "sa_decision_ps": [90.0, 300.0, 120.0, 80.0],
+                                    "sae_energy_fj": [50.0], "input_energy_fj": [25.0],
+                                    "reset_energy_fj": [100.0]}, 4)
     assert result["sa_offset_sigma_mv"] == pytest.approx(math.sqrt(90 / 3))
     assert result["sa_offset_mean_mv"] == 0
     shifted = figures.sense_figures({"sa_offset_mv": [-13.0, -7.0, -16.0, -4.0],
-                                     "sa_decision_ps": [90.0] * 4}, 4)
+                                     "sa_decision_ps": [90.0] * 4, "sae_energy_fj": [50.0], "input_energy_fj": [25.0],
+                                    "reset_energy_fj": [100.0]}, 4)
     assert shifted["sa_offset_worst_mv"] == pytest.approx(10 + 3 * math.sqrt(90 / 3))
+    assert shifted["sa_offset_abs_mean_mv"] == 10
+    # 16 amplifiers, 50 fJ each, 25 million reads a second
+    assert result["sae_power_uw"] == pytest.approx(20.0)
+    # with 100 fJ of reset a read, and 25 fJ an input, 25 million writes a second
+    assert result["sense_power_uw"] == pytest.approx(20.0 + 40.0 + 10.0)
+    with pytest.raises(SimulationError):
+        figures.sense_figures({"sa_offset_mv": [1.0, 2.0], "sa_decision_ps": [90.0, 90.0]}, 2)
     assert result["sa_decision_ps"] == 300

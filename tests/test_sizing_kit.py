@@ -21,15 +21,29 @@ def test_unknown_kit_output_fails():
 
 
 def test_corners_as_specified():
-    table = {c.name: (c.process, c.vdd, c.temp, c.write_only) for c in corners.ALL_POINTS}
+    table = {c.name: (c.process, c.vdd, c.temp, c.write_only, c.snm_supplies)
+             for c in corners.ALL_POINTS}
     assert table == {
-        "tt": ("tt", 1.80, 27, False),
-        "ss_cold": ("ss", 1.62, -40, False),
-        "ff_hot": ("ff", 1.98, 125, False),
-        "sf_cold": ("sf", 1.62, -40, False),
-        "fs_hot": ("fs", 1.62, 125, False),
-        "fs_cold": ("fs", 1.62, -40, True),
+        "tt": ("tt", 1.80, 27, False, (1.62,)),
+        "ss_cold": ("ss", 1.62, -40, False, (1.62,)),
+        "ff_hot": ("ff", 1.98, 125, False, (1.62, 1.98)),
+        "sf_cold": ("sf", 1.62, -40, False, (1.62,)),
+        "fs_hot": ("fs", 1.62, 125, False, (1.62,)),
+        "fs_cold": ("fs", 1.62, -40, True, (1.62,)),
+        "sf_hot": ("sf", 1.98, 125, False, (1.62, 1.98)),
     }
+
+
+def test_deck_measures_snm_at_each_supply(tmp_path):
+    root = tmp_path / "pdk"
+    library = root / "fakekit" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text("")
+    sizes = [(0.84, 0.15, 0.42, 0.15, 0.42, 0.5)]
+    hot = decks.cell_deck(corners.corner_by_name("sf_hot"), sizes, kit="fakekit", root=root)
+    cold = decks.cell_deck(corners.corner_by_name("sf_cold"), sizes, kit="fakekit", root=root)
+    assert hot.count("set vs = 1.62") == 1 and hot.count("set vs = 1.98") == 1
+    assert cold.count("set vs = 1.62") == 1 and "set vs = 1.98" not in cold
 
 
 def test_deck_uses_mismatch_section_and_one_thread(tmp_path):

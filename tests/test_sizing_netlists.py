@@ -33,7 +33,7 @@ def test_ports_and_devices_unchanged():
     assert ".subckt bitcell bl blb wl vdd vss" in bitcell
     assert ".subckt sense_amp bl blb sae q vddp vdd vss" in sense
     assert set(netlist.device_sizes(bitcell)) == set(netlist.BITCELL_DEVICES)
-    assert len(netlist.device_sizes(sense)) == 19
+    assert len(netlist.device_sizes(sense)) == 23
 
 
 def test_deck_templates_match_netlist_topology():
