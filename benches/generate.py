@@ -10,6 +10,9 @@ BITS = 16
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 10.0
 CHECKER = 0x5555
+# dout load: wire, and the reader flip-flop's D pin (1.68 fF in the kit's typical Liberty)
+LOAD_WIRE_F = 10e-15
+LOAD_READER_F = 1.68e-15
 # kit cells of the sequencer and of the benches' flip-flops, with junctions, from make sequencer
 KIT_CELLS = "build/sequencer/sky130_fd_sc_hd_cells.spice"
 INIT_NS = 3.0
@@ -120,11 +123,11 @@ def header(title, schedule, stop_ns, saves, discharge=None, step_ns=0.5, reader_
         lines.append("* the reader is its D pin, 1.68 fF in the kit's typical Liberty, to keep the run short")
     for bit in range(BITS):
         lines.append(f"vm_dout{bit} dout{bit} load{bit} 0")
-        lines.append(f"cw_dout{bit} load{bit} 0 10f")
+        lines.append(f"cw_dout{bit} load{bit} 0 {LOAD_WIRE_F * 1e15:g}f")
         if reader_cells:
             lines.append(f"xreader{bit} clk load{bit} 0 0 vbench vbench q_reader{bit} sky130_fd_sc_hd__dfxtp_1")
         else:
-            lines.append(f"c_reader{bit} load{bit} 0 1.68f")
+            lines.append(f"c_reader{bit} load{bit} 0 {LOAD_READER_F * 1e15:g}f")
     lines += [""] + instances
     # The transient operating point ignores .ic and .nodeset, so vddp is pulled
     # to ground by a bench device while it runs, and again in any later window.
@@ -399,8 +402,14 @@ def power():
                    discharge=[], step_ns=0.25)
     lines += read_check(schedule)
     lines += [f"meas tran ivdd avg i(vsup) from={start:g}n to={stop:g}n", "let qload = 0"]
+    # The charge the supply gives a pin's load is its capacitance times each
+    # rise of the pin's voltage. It is taken from the voltage: the meter's
+    # current alternates in sign from step to step under trapezoidal
+    # integration, and rectifying it counted the load about four times over.
+    load_f = LOAD_WIRE_F + LOAD_READER_F
     for bit in range(BITS):
-        lines.append(f"let ipos{bit} = (i(vm_dout{bit}) + abs(i(vm_dout{bit})))/2")
+        lines.append(f"let rise{bit} = deriv(v(dout{bit}))")
+        lines.append(f"let ipos{bit} = {load_f * 1e15:g}f * (rise{bit} + abs(rise{bit}))/2")
         lines.append(f"meas tran q{bit} integ ipos{bit} from={start:g}n to={stop:g}n")
         lines.append(f"let qload = qload + q{bit}")
     # avg and integ quietly stop at the end of a short run, so the window's

@@ -390,52 +390,68 @@ let bit_errors = 128 - matched
 print bit_errors
 meas tran ivdd avg i(vsup) from=150n to=470n
 let qload = 0
-let ipos0 = (i(vm_dout0) + abs(i(vm_dout0)))/2
+let rise0 = deriv(v(dout0))
+let ipos0 = 11.68f * (rise0 + abs(rise0))/2
 meas tran q0 integ ipos0 from=150n to=470n
 let qload = qload + q0
-let ipos1 = (i(vm_dout1) + abs(i(vm_dout1)))/2
+let rise1 = deriv(v(dout1))
+let ipos1 = 11.68f * (rise1 + abs(rise1))/2
 meas tran q1 integ ipos1 from=150n to=470n
 let qload = qload + q1
-let ipos2 = (i(vm_dout2) + abs(i(vm_dout2)))/2
+let rise2 = deriv(v(dout2))
+let ipos2 = 11.68f * (rise2 + abs(rise2))/2
 meas tran q2 integ ipos2 from=150n to=470n
 let qload = qload + q2
-let ipos3 = (i(vm_dout3) + abs(i(vm_dout3)))/2
+let rise3 = deriv(v(dout3))
+let ipos3 = 11.68f * (rise3 + abs(rise3))/2
 meas tran q3 integ ipos3 from=150n to=470n
 let qload = qload + q3
-let ipos4 = (i(vm_dout4) + abs(i(vm_dout4)))/2
+let rise4 = deriv(v(dout4))
+let ipos4 = 11.68f * (rise4 + abs(rise4))/2
 meas tran q4 integ ipos4 from=150n to=470n
 let qload = qload + q4
-let ipos5 = (i(vm_dout5) + abs(i(vm_dout5)))/2
+let rise5 = deriv(v(dout5))
+let ipos5 = 11.68f * (rise5 + abs(rise5))/2
 meas tran q5 integ ipos5 from=150n to=470n
 let qload = qload + q5
-let ipos6 = (i(vm_dout6) + abs(i(vm_dout6)))/2
+let rise6 = deriv(v(dout6))
+let ipos6 = 11.68f * (rise6 + abs(rise6))/2
 meas tran q6 integ ipos6 from=150n to=470n
 let qload = qload + q6
-let ipos7 = (i(vm_dout7) + abs(i(vm_dout7)))/2
+let rise7 = deriv(v(dout7))
+let ipos7 = 11.68f * (rise7 + abs(rise7))/2
 meas tran q7 integ ipos7 from=150n to=470n
 let qload = qload + q7
-let ipos8 = (i(vm_dout8) + abs(i(vm_dout8)))/2
+let rise8 = deriv(v(dout8))
+let ipos8 = 11.68f * (rise8 + abs(rise8))/2
 meas tran q8 integ ipos8 from=150n to=470n
 let qload = qload + q8
-let ipos9 = (i(vm_dout9) + abs(i(vm_dout9)))/2
+let rise9 = deriv(v(dout9))
+let ipos9 = 11.68f * (rise9 + abs(rise9))/2
 meas tran q9 integ ipos9 from=150n to=470n
 let qload = qload + q9
-let ipos10 = (i(vm_dout10) + abs(i(vm_dout10)))/2
+let rise10 = deriv(v(dout10))
+let ipos10 = 11.68f * (rise10 + abs(rise10))/2
 meas tran q10 integ ipos10 from=150n to=470n
 let qload = qload + q10
-let ipos11 = (i(vm_dout11) + abs(i(vm_dout11)))/2
+let rise11 = deriv(v(dout11))
+let ipos11 = 11.68f * (rise11 + abs(rise11))/2
 meas tran q11 integ ipos11 from=150n to=470n
 let qload = qload + q11
-let ipos12 = (i(vm_dout12) + abs(i(vm_dout12)))/2
+let rise12 = deriv(v(dout12))
+let ipos12 = 11.68f * (rise12 + abs(rise12))/2
 meas tran q12 integ ipos12 from=150n to=470n
 let qload = qload + q12
-let ipos13 = (i(vm_dout13) + abs(i(vm_dout13)))/2
+let rise13 = deriv(v(dout13))
+let ipos13 = 11.68f * (rise13 + abs(rise13))/2
 meas tran q13 integ ipos13 from=150n to=470n
 let qload = qload + q13
-let ipos14 = (i(vm_dout14) + abs(i(vm_dout14)))/2
+let rise14 = deriv(v(dout14))
+let ipos14 = 11.68f * (rise14 + abs(rise14))/2
 meas tran q14 integ ipos14 from=150n to=470n
 let qload = qload + q14
-let ipos15 = (i(vm_dout15) + abs(i(vm_dout15)))/2
+let rise15 = deriv(v(dout15))
+let ipos15 = 11.68f * (rise15 + abs(rise15))/2
 meas tran q15 integ ipos15 from=150n to=470n
 let qload = qload + q15
 meas tran window_end find time at=470n

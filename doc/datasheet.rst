@@ -124,19 +124,164 @@ The column bench reads both data values through the sense amplifier on the drawn
 Crossings
 ---------
 
-The five corners fix one temperature and one supply for each process section. ``make crossings`` runs each block's shortest bench where the ranges cross; it is not part of CI. The run of @CROSSDATE@ gave:
+The five corners fix one temperature and one supply for each process section. ``make crossings`` runs each block's shortest bench where the ranges cross; it is not part of CI. The run of 2026-12-25, shortly before commit ac15e21 (extracted cell and column, other blocks schematic), gave:
 
-@CROSSINGS@
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Temperature, C
+     - Supply, V
+     - Read SNM, least of 40, mV
+     - Write trip, least of 40, mV
+   * - ff
+     - -40
+     - 1.62
+     - 232.9
+     - 668.1
+   * - ff
+     - -40
+     - 1.98
+     - 245.9
+     - 894.1
+   * - ff
+     - 125
+     - 1.62
+     - 193.3
+     - 663.0
+   * - ff
+     - 125
+     - 1.98
+     - 187.8
+     - 870.3
+   * - fs
+     - -40
+     - 1.62
+     - 304.1
+     - 562.0
+   * - fs
+     - -40
+     - 1.98
+     - 329.3
+     - 787.0
+   * - fs
+     - 125
+     - 1.62
+     - 273.6
+     - 557.0
+   * - fs
+     - 125
+     - 1.98
+     - 276.3
+     - 757.3
+   * - sf
+     - -40
+     - 1.62
+     - 195.9
+     - 708.5
+   * - sf
+     - -40
+     - 1.98
+     - 215.7
+     - 941.7
+   * - sf
+     - 125
+     - 1.62
+     - 160.9
+     - 708.5
+   * - sf
+     - 125
+     - 1.98
+     - 157.3
+     - 912.0
+   * - ss
+     - -40
+     - 1.62
+     - 272.1
+     - 607.5
+   * - ss
+     - -40
+     - 1.98
+     - 302.3
+     - 828.7
+   * - ss
+     - 125
+     - 1.62
+     - 244.8
+     - 602.4
+   * - ss
+     - 125
+     - 1.98
+     - 248.3
+     - 804.9
+   * - tt
+     - -40
+     - 1.62
+     - 253.5
+     - 637.8
+   * - tt
+     - -40
+     - 1.98
+     - 274.7
+     - 864.4
+   * - tt
+     - 125
+     - 1.62
+     - 219.7
+     - 632.7
+   * - tt
+     - 125
+     - 1.98
+     - 218.3
+     - 840.6
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and crossing
+     - Row
+     - Figure
+     - Limit
+   * - access, ss, 1.62 V, 125 C
+     - read_access
+     - 2.26383 ns
+     - at most 5
+   * - access, ss, 1.62 V, 125 C
+     - read_access_stretch
+     - 2.26383 ns
+     - at most 3.5
+   * - access, ss, 1.62 V, 125 C
+     - sensing_signal
+     - 299.941 mV
+     - at least 90
+   * - macro, ff, 1.98 V, -40 C
+     - store_return_typical
+     - 0 bits
+     - at most 0
+   * - macro, ff, 1.98 V, -40 C
+     - store_return
+     - 0 bits
+     - at most 0
+   * - wakeup, ff, 1.98 V, -40 C
+     - wake_up
+     - 80.8187 ns
+     - at most 120
+   * - wakeup, ff, 1.98 V, -40 C
+     - wake_inrush
+     - 1.81082 mA
+     - at most 2
+
+Every crossing run met its limit. The least read SNM is at sf, 125 C, 1.98 V, and the least write trip at fs, 125 C, 1.62 V. The tables are typed out by ``python3 doc/results.py --crossings build/crossings``.
 
 Power
 -----
 
-At tt, 1.8 V, 27 C, with reads and writes alternating at 50 MHz, a read cycle draws more charge than a write cycle, because every read toggles all 16 outputs and resolves 16 sense amplifiers. @POWERNOTE@
+At tt, 1.8 V, 27 C, with reads and writes alternating at 50 MHz, a read cycle draws more charge than a write cycle, because every read toggles all 16 outputs and resolves 16 sense amplifiers. The power row reads 292 uW at tt (power bench, extracted column, other blocks schematic), within the 400 uW limit. The project's own budget of 250 uW is not met. Of the 297 uW drawn from ``vdd`` (5 uW of it charging the output-pin loads), a design run with a meter on each block's supply gave: precharge restoring written bitlines 72 uW, the 16 sense amplifiers 60 uW and ``sae`` with its driver 31 uW, the rest of the control block 63 uW, write drivers 14 uW, decoder 15 uW, replica 15 uW, output stage 8 uW, sequencer 9 uW.
 
 Area
 ----
 
-The column is 6.0 um wide and @HEIGHT@ um tall (@AREA@ um2, ``column.area_um2`` from the column configuration). From the bottom it stacks the sense amplifier (19.3 um), write driver (6.95 um), precharge (3.10 um), bitline hold (1.80 um) and 16 bitcells of 6.0 um by 3.05 um (18.3 um2). The input pair, latch, reset devices and buffers of the sense amplifier are drawn mirror-symmetric about the column's centre line.
+The column is 6.0 um wide and 78.54 um tall (471.24 um2, ``column.area_um2`` from the column configuration). From the bottom it stacks the sense amplifier (19.3 um), write driver (6.95 um), precharge (3.10 um), bitline hold (1.80 um) and 16 bitcells of 6.0 um by 3.05 um (18.3 um2). The input pair, latch, reset devices and buffers of the sense amplifier are drawn mirror-symmetric about the column's centre line.
 
 .. figure:: img/column_layout.png
 

@@ -80,8 +80,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R3-1
      - Power at tt was 356 uW against 400 uW. The wordline stayed on 0.7 ns after ``sae``, ``sae`` fired on writes too, and its load was about 0.7 pF of reset gates.
      - medium
-     - The replica trip ends a read: ``sae_a`` removes ``wl_en`` and the trip resets the access latch. ``sae`` fires on reads only and has two stages. The sizing tool has a power term (``sae``, the latch's reset after each read and the inputs' load on the bitlines, at most 40 uW at tt) and re-sized the sense amplifier with it. The replica length and trip point come from a sweep with the least split as the constraint.
-     - power row; sizing runs ``optimise_sense_energy`` and ``replica_sweep`` in sizing/chosen.json
+     - The replica trip ends a read: ``sae_a`` removes ``wl_en`` and the trip resets the access latch. ``sae`` fires on reads only and has two stages. The sizing tool has a power term (``sae``, the latch's reset after each read and the inputs' load on the bitlines, at most 40 uW at tt) and re-sized the sense amplifier with it. The replica length and trip point come from a sweep with the least split as the constraint. The power row reads 292 uW at tt (the first cut's 356 uW came from the same bench before its load subtraction was corrected, so the two are not measured alike; see the design failures). The project's 250 uW budget is not met after three recorded attempts (design failures, Power at tt).
+     - power row; project row power_budget, on signoff/pending; sizing runs ``optimise_sense_energy``, ``replica_sweep`` and ``polish_power2b``
    * - R3-2
      - The SR latch loaded ``out_l`` and ``out_r`` unequally, so the offset mean followed the previous data (19 mV at ff_hot).
      - medium

@@ -36,6 +36,9 @@ Sense amplifier left unreset between fast decisions
 Butterfly lobes beyond the stable points
    Beyond its stable points the butterfly's two curves part again and look like a lobe of the other sign. Points where a held node rises above the supply are masked.
 
+The sizing tool's read energy stopped before the reset ended
+   The sizing tool counted the supply charge of an amplifier's reset over 0.75 ns after ``sae`` fell, and left out the decision itself. The 0.44/0.94 reset devices were still recharging the internal nodes then, so the term read 58 fJ a read where the whole read draws 132 fJ (run ``polish_power2b``), and a long, weak reset device looked cheaper than a short one. The term now runs from ``sae`` rising to the end of the run, 2.3 ns after ``sae`` falls. The chosen amplifier predates the correction; under it the amplifier draws 68.9 uW against the tool's 40 uW bound (see Power at tt).
+
 Periphery
 ---------
 
@@ -60,6 +63,26 @@ Header leakage against length
 Large header gate
    The large header's gate is about 1.5 pF, not the few hundred fF first estimated, so ``hdr_large_n`` is driven by a buf_16.
 
+Power at tt
+-----------
+
+The project's budget for the power row at tt is 250 uW, below the specification's 400 uW. It is not met after three attempts, and the row power_budget stays on signoff/pending with its best figure, 292 uW (``signoff sim signoff/linestore.toml power --corner tt`` after the bench fix below; extracted column, other blocks schematic).
+
+Where the power goes
+   A design run of the power bench at tt with a 0 V meter on each block's supply (not one of the project's benches) splits the 297 uW drawn from ``vdd``, of which 5 uW charges the output-pin loads: precharge restoring the bitlines 72 uW, nearly all of it the bitline that every write pulls to ground in each of 16 columns; the 16 sense amplifiers 60 uW and the ``sae`` driver and its load 31 uW; the rest of the control block 63 uW (``pre_n`` 15, ``we_en`` 9, input-latch clocks 7, the inputs' hold-delay inverters 7); write drivers 14 uW; decoder 15 uW; replica 15 uW; output stage 8 uW; sequencer 9 uW.
+
+Attempt 1: the read path's repair
+   The wordline now falls at the replica trip, ``sae`` fires on reads only, and the sense amplifier was sized with a power term. The power bench then printed 264 uW, but that figure came from the faulty load subtraction described under Benches; measured correctly the same circuit draws 292 uW.
+
+Attempt 2: the sense amplifier sized against its whole read energy
+   With the sizing tool's read energy corrected (below), the chosen amplifier draws 68.9 uW in the tool's terms. Of its neighbours (run ``polish_power2b``: reset devices 0.44/0.5 and 0.44/0.7, tail 1.0 um with reset 0.42/0.5, latch 1.4 um, input pair 1.6/0.45), the best that keeps the offset bound saves 7 uW (61.7 uW, tail 1.0 um, reset 0.42/0.5), and the smaller input pair saves 11 uW but misses the offset bound (61.2 mV against 60). At the macro that is under 15 uW of the 42 uW needed, so the amplifier was not changed. The run was ``python3 -m sizing polish --folder polish_power2b --processes 4 --chosen COPY --candidate l_rst=0.5 --candidate l_rst=0.7 --candidate w_rst=0.42,l_rst=0.5,w_tail=1.0 --candidate l_rst=0.7,w_ln=1.4,w_lp=1.4 --candidate l_rst=0.5,w_in=1.6,l_in=0.45`` on a copy of sizing/chosen.json; no candidate met the 40 uW bound, and ``polish`` now leaves the record alone when none meets every bound.
+
+Attempt 3: a lighter ``sae`` driver
+   Three design runs of the power bench with the ``sae`` driver's NMOS cut from 8 to 3 um, its PMOS from 20 to 14 um, or its NAND widened from 3 to 5 um, moved the ``sae`` path's charge from 5.55 pC to at best 5.24 pC over the 16-cycle window, under 2 uW. The driver was left as it is. The same runs printed 229 to 275 uW for circuits whose block charges all agreed within 2%, which exposed the bench fault below.
+
+What would close it
+   The precharge of written bitlines and the sense amplifiers' own switching are most of the power. A write scheme that does not pull a bitline fully to ground, or a sense amplifier whose internal nodes do not all swing on every read, would be needed; neither is a sizing move.
+
 Benches and simulation cost
 ---------------------------
 
@@ -77,3 +100,6 @@ Thresholds taken as vectors
 
 Measures that kept an old value
    A failed ``meas`` leaves its vector undefined, and a ``let`` that reads it prints an error but keeps its old value. The access and wake-up maxima therefore ignored a bit that never switched, the split could be taken at a stale ``sae`` time, and the power figure came out of a run that stopped inside its window. Each step of a running worst now has a name of its own, the split is found at its own read's ``sae`` crossing, and the power and retention windows measure their own end, so a missing input leaves no figure. The bench-measurement tests plant each of these cases.
+
+The power bench subtracted the output loads four times over
+   The power row excludes the output-pin loads, and the bench took their charge as the positive part of each ``dout`` meter's current. Under trapezoidal integration that current alternates in sign from one time step to the next around a capacitor's true current, and its positive part counted about 0.34 pC per bit where the load takes 0.06 pC, so the printed power was about 25 uW low, and changed by up to 46 uW between circuits that drew the same charge. The bench now takes each load's charge as its capacitance times every rise of the pin's voltage, which gives 292 uW at tt for the circuit that printed 264 uW. The bench-measurement test drives the pins with known steps and no load current.

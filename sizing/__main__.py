@@ -72,7 +72,11 @@ def command_polish(options):
         short = {name: round(check["violation"], 4) for name, check in entry["checks"].items()
                  if check["violation"]}
         print(f"{sizes}: cost {entry['cost']:.2f}, missed {short or 'nothing'}")
-    best = min(range(len(tuples)), key=lambda index: entries[index]["cost"])
+    feasible = [index for index, entry in enumerate(entries)
+                if all(check["violation"] == 0 for check in entry["checks"].values())]
+    if not feasible:
+        sys.exit("no candidate meets every bound; the record is left as it is")
+    best = min(feasible, key=lambda index: entries[index]["cost"])
     command = "python3 -m sizing " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     result = summary(block, tuples[best], entries[best])
     result.pop("best_cost_by_generation")

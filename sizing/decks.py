@@ -15,8 +15,6 @@ SENSE_STEPS = 7
 SENSE_OVERDRIVE = 0.02
 SENSE_SETTLE = 0.7e-9
 DECISION_STOP = 1.5e-9
-SAE_FALL = 1.95e-9
-RESET_END = 2.7e-9
 SWING_FALL = 2.8e-9
 SWING_RISE = 3.8e-9
 SENSE_STEP = 10e-12
@@ -360,10 +358,13 @@ def sense_control(names, vdd):
         ]
     lines += ["destroy all",
               f"tran {SENSE_STEP:g} {SWING_RISE + 0.5e-9:g} 0 {SENSE_STEP:g}",
-              "* charge that the reset after a decision draws from the supply, each amplifier",
-              f"meas tran reset_charge integ i(vsup) from={SAE_FALL - 0.05e-9:g} to={RESET_END:g}",
-              f"let energy = -1e15 * reset_charge * {fmt(vdd)} / {len(names)}",
-              'echo "reset_energy_fj = $&energy"',
+              "* charge that a read draws from the supply, each amplifier: the",
+              "* decision, in which the winning side's latch PMOS restore it, and the",
+              "* whole reset after it, to the end of the run: long reset devices",
+              "* are still recharging the internal nodes a nanosecond after sae falls",
+              f"meas tran read_charge integ i(vsup) from=0 to={SWING_RISE + 0.5e-9:g}",
+              f"let energy = -1e15 * read_charge * {fmt(vdd)} / {len(names)}",
+              'echo "read_energy_fj = $&energy"',
               "* charge that one input draws as its bitline is restored after a write",
               f"meas tran input_charge integ i(vcm) from={SWING_RISE:g} to={SWING_RISE + 0.5e-9:g}",
               f"let energy = -1e15 * input_charge * {fmt(vdd)} / {2 * len(names)}",

@@ -99,7 +99,7 @@ def sense_figures(block, samples):
     delays = take(block, "sa_decision_ps", samples)
     energy = take(block, "sae_energy_fj", 1)[0]
     input_energy = take(block, "input_energy_fj", 1)[0]
-    reset_energy = take(block, "reset_energy_fj", 1)[0]
+    read_energy = take(block, "read_energy_fj", 1)[0]
     centre = mean(offsets)
     spread = sigma(offsets)
     return {
@@ -112,8 +112,8 @@ def sense_figures(block, samples):
         "sae_energy_fj": energy,
         "sae_power_uw": sae_power_uw(energy),
         "input_energy_fj": input_energy,
-        "reset_energy_fj": reset_energy,
-        "sense_power_uw": (sae_power_uw(energy + reset_energy)
+        "read_energy_fj": read_energy,
+        "sense_power_uw": (sae_power_uw(energy + read_energy)
                            + input_power_uw(input_energy)),
     }
 

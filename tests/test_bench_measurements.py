@@ -408,44 +408,46 @@ def test_standby_current_fails_when_the_run_stops_short(tmp_path, short_ns):
 POWER_START_NS = edge_ns(generate.FIRST_ACCESS_EDGE)
 POWER_STOP_NS = edge_ns(generate.FIRST_ACCESS_EDGE + generate.POWER_CYCLES)
 SUPPLY_UA = 100.0
-LOAD_UA = 100.0
-PULSE_NS = 5.0
+LOAD_F = generate.LOAD_WIRE_F + generate.LOAD_READER_F
+EDGE_NS = 0.2
 
 
-def pulse(points, start_ns, current_ua):
-    points += [(start_ns, 0.0), (start_ns + 0.1, current_ua),
-               (start_ns + PULSE_NS + 0.1, current_ua), (start_ns + PULSE_NS + 0.2, 0.0)]
+def step(points, start_ns, level):
+    points += [(start_ns, points[-1][1]), (start_ns + EDGE_NS, level)]
 
 
 def power_deck(stop_ns=POWER_STOP_NS + 1):
-    """Every dout load takes one charge pulse inside the window and gives it back.
+    """Every dout rises once inside the window, and falls again.
 
-    Bit 0 charges while bit 1 discharges, so only a positive part taken bit by
-    bit sees bit 0's charge. A pulse before the window and 1 mA of supply
-    current outside it must not count.
+    Bit 1 falls first, so only a positive part taken bit by bit sees one rise
+    for it. A rise before the window and 1 mA of supply current outside it
+    must not count. The load is charged from the pin's voltage, not from the
+    meter's current, whose sign alternates from step to step under
+    trapezoidal integration.
     """
     supply = [(0.0, 1000.0), (POWER_START_NS - 2, 1000.0), (POWER_START_NS - 1, SUPPLY_UA),
               (POWER_STOP_NS + 0.5, SUPPLY_UA), (POWER_STOP_NS + 0.6, 1000.0)]
-    loads = []
+    dout = []
     for index in range(BITS):
         points = [(0.0, 0.0)]
-        pulse(points, POWER_START_NS - 40, LOAD_UA)
+        step(points, POWER_START_NS - 40, VDD)
+        step(points, POWER_START_NS - 20, 0.0)
         start = POWER_START_NS + 10 + 15 * index
-        pulse(points, start, LOAD_UA)
-        pulse(points, start + 10, -LOAD_UA)
-        loads.append(points)
-    loads[1] = [(0.0, 0.0)]
-    pulse(loads[1], POWER_START_NS + 10, -LOAD_UA)
-    pulse(loads[1], POWER_START_NS + 40, LOAD_UA)
-    return stub_deck("power", stop_ns, 0.25, supply_ua=supply, load_ua=loads)
+        step(points, start, VDD)
+        step(points, start + 10, 0.0)
+        dout.append(points)
+    dout[1] = [(0.0, VDD)]
+    step(dout[1], POWER_START_NS + 10, 0.0)
+    step(dout[1], POWER_START_NS + 40, VDD)
+    return stub_deck("power", stop_ns, 0.05, dout=dout, supply_ua=supply)
 
 
 def test_power_excludes_the_load_charge(tmp_path):
     output, figures = simulate(tmp_path, power_deck())
-    charge = BITS * LOAD_UA * 1e-6 * (PULSE_NS + 0.1) * 1e-9
+    charge = BITS * LOAD_F * VDD
     window = (POWER_STOP_NS - POWER_START_NS) * 1e-9
     expected = VDD * (SUPPLY_UA * 1e-6 - charge / window) * 1e6
-    assert figures["power_uw"] == pytest.approx(expected, rel=1e-4), output
+    assert figures["power_uw"] == pytest.approx(expected, rel=1e-3), output
 
 
 def test_power_fails_when_the_run_stops_short(tmp_path):

@@ -90,12 +90,12 @@ def test_sense_figures():
     result = figures.sense_figures({"sa_offset_mv": [-3.0, 3.0, -6.0, 6.0],
                                     "sa_decision_ps": [90.0, 300.0, 120.0, 80.0],
                                     "sae_energy_fj": [50.0], "input_energy_fj": [25.0],
-                                    "reset_energy_fj": [100.0]}, 4)
+                                    "read_energy_fj": [100.0]}, 4)
     assert result["sa_offset_sigma_mv"] == pytest.approx(math.sqrt(90 / 3))
     assert result["sa_offset_mean_mv"] == 0
     shifted = figures.sense_figures({"sa_offset_mv": [-13.0, -7.0, -16.0, -4.0],
                                      "sa_decision_ps": [90.0] * 4, "sae_energy_fj": [50.0], "input_energy_fj": [25.0],
-                                    "reset_energy_fj": [100.0]}, 4)
+                                    "read_energy_fj": [100.0]}, 4)
     assert shifted["sa_offset_worst_mv"] == pytest.approx(10 + 3 * math.sqrt(90 / 3))
     assert shifted["sa_offset_abs_mean_mv"] == 10
     # 16 amplifiers, 50 fJ each, 25 million reads a second

@@ -1,0 +1,147 @@
+"""Results table from the reports of a signoff run.
+
+Reads report.json of each configuration under a signoff folder (default
+build/signoff) and prints the rows of the specification and the project with
+their worst figure, corner and view, as a Markdown table for the README and as
+rows of the datasheet's list-table (--rst). With --crossings it prints the
+datasheet's table of the crossing runs from the outputs that ``make crossings``
+leaves in build/crossings. The README's and the datasheet's tables are typed
+out by this script from the runs they name.
+
+    python3 doc/results.py [--folder build/signoff] [--rst]
+    python3 doc/results.py --crossings build/crossings
+"""
+import argparse
+import json
+import pathlib
+import re
+import sys
+
+CONFIGS = ["linestore", "bitcell", "column"]
+
+# The view each row is simulated on. The column is drawn, so every bench that
+# holds a column simulates its extraction; the other blocks are schematics.
+MACRO = "extracted column, other blocks schematic"
+VIEWS = {
+    "store_return_typical": MACRO,
+    "store_return": MACRO,
+    "read_access": "extracted critical column, 15 columns as loads, periphery schematic",
+    "read_access_stretch": "extracted critical column, 15 columns as loads, periphery schematic",
+    "sensing_signal": "extracted critical column, 15 columns as loads, periphery schematic",
+    "read_snm": "extracted cell",
+    "read_snm_sf_hot": "extracted cell",
+    "read_snm_sf_hot_1v98": "extracted cell",
+    "write_margin": "extracted cell",
+    "write_margin_fs_cold": "extracted cell",
+    "retention_current": MACRO,
+    "retention_current_stretch": MACRO,
+    "retention_readback": MACRO,
+    "wake_up": MACRO,
+    "wake_inrush": MACRO,
+    "power": MACRO,
+    "column_area": "layout",
+    "column_read": "extracted column",
+    "column_margin": "extracted column",
+}
+
+VALUE = re.compile(r"^(-?[0-9.]+(?:e-?[0-9]+)?) (\S+) \(([^)]*)\)(?: at (\w+))?")
+
+
+def rows(folder):
+    """(config, name, status, value, unit, limit, corner) for every spec item."""
+    found = []
+    for config in CONFIGS:
+        path = pathlib.Path(folder, config, "report.json")
+        if not path.exists():
+            raise SystemExit(f"results: no report at {path}")
+        report = json.loads(path.read_text())
+        spec = report["checks"].get("spec")
+        if spec is None:
+            raise SystemExit(f"results: {path} has no spec check")
+        for item in spec["items"]:
+            if item["name"] == "corners":
+                continue
+            match = VALUE.match(item["text"])
+            if match is None:
+                found.append((config, item["name"], item["status"], None, "", item["text"], ""))
+                continue
+            value, unit, limit, corner = match.groups()
+            found.append((config, item["name"], item["status"], float(value), unit, limit,
+                          corner or ""))
+    return found
+
+
+def markdown(found):
+    lines = ["| Row | Configuration | Limit | Worst | Corner | View | Status |",
+             "|---|---|---|---|---|---|---|"]
+    for config, name, status, value, unit, limit, corner in found:
+        shown = f"{value:g} {unit}" if value is not None else ""
+        lines.append(f"| {name} | {config} | {limit} | {shown} | {corner} | "
+                     f"{VIEWS.get(name, '')} | {status} |")
+    return "\n".join(lines)
+
+
+def rst(found):
+    lines = []
+    for config, name, status, value, unit, limit, corner in found:
+        shown = f"{value:g} {unit}" if value is not None else status
+        lines += [f"   * - {name}", f"     - {limit}", f"     - {shown}",
+                  f"     - {corner}", f"     - {VIEWS.get(name, '')}"]
+    return "\n".join(lines)
+
+
+SNM_LINE = re.compile(r"mismatch: read_snm_mv=([-0-9.]+)\.\.[-0-9.]+\(.*write_trip_mv=([-0-9.]+)\.\.")
+ROW_LINE = re.compile(r"^row (\w+), [^:]*: (\S+) (\S+) \(([^)]*)\)")
+
+
+def crossings(folder):
+    """RST list-tables of the crossing runs: the cell at every section, both
+    temperatures and both supplies, then the block benches."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Process", "     - Temperature, C", "     - Supply, V",
+             "     - Read SNM, least of 40, mV", "     - Write trip, least of 40, mV"]
+    files = sorted(pathlib.Path(folder).glob("snm_*.txt"))
+    if not files:
+        raise SystemExit(f"results: no crossing runs in {folder}")
+    for path in files:
+        _, section, temp, vdd = path.stem.split("_")
+        match = SNM_LINE.search(path.read_text())
+        if match is None:
+            raise SystemExit(f"results: no mismatch line in {path}")
+        snm, trip = match.groups()
+        lines += [f"   * - {section}", f"     - {temp}", f"     - {vdd}",
+                  f"     - {float(snm):.1f}", f"     - {float(trip):.1f}"]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "",
+              "   * - Bench and crossing", "     - Row", "     - Figure", "     - Limit"]
+    for stem, label in (("access_ss_125_1.62", "access, ss, 1.62 V, 125 C"),
+                        ("macro_ff_-40_1.98", "macro, ff, 1.98 V, -40 C"),
+                        ("wakeup_ff_-40_1.98", "wakeup, ff, 1.98 V, -40 C")):
+        path = pathlib.Path(folder, stem + ".txt")
+        if not path.exists():
+            raise SystemExit(f"results: no crossing run {path}")
+        found = [ROW_LINE.match(line) for line in path.read_text().splitlines()]
+        found = [match for match in found if match]
+        if not found:
+            raise SystemExit(f"results: no row in {path}")
+        for match in found:
+            name, value, unit, limit = match.groups()
+            lines += [f"   * - {label}", f"     - {name}", f"     - {float(value):g} {unit}",
+                      f"     - {limit}"]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--folder", default="build/signoff")
+    parser.add_argument("--rst", action="store_true")
+    parser.add_argument("--crossings", metavar="FOLDER")
+    args = parser.parse_args(argv)
+    if args.crossings:
+        print(crossings(args.crossings))
+        return
+    found = rows(args.folder)
+    print(rst(found) if args.rst else markdown(found))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+"""The results tables typed out from signoff reports and crossing runs."""
+import json
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "doc"))
+import results  # noqa: E402
+
+
+def report(folder, name, items):
+    path = folder / name
+    path.mkdir(parents=True)
+    spec = {"status": "pass", "items": [{"name": n, "status": s, "text": x} for n, s, x in items]}
+    (path / "report.json").write_text(json.dumps({"checks": {"spec": spec}}))
+
+
+def three_reports(folder):
+    report(folder, "linestore", [
+        ("read_access", "pass", "2.365 ns (at most 5) at ss_cold; 5 values from 1.4 to 2.365"),
+        ("power", "pass", "292.19 uW (at most 400) at tt"),
+        ("corners", "pass", "tt, ss_cold")])
+    report(folder, "bitcell", [("read_snm", "pass", "193.271 mV (at least 100) at ff_hot vdd=1.62 sample 18")])
+    report(folder, "column", [("column_area", "pass", "471.24 um2 (reported)")])
+
+
+def test_rows_take_value_limit_and_corner(tmp_path):
+    three_reports(tmp_path)
+    found = results.rows(tmp_path)
+    assert ("linestore", "read_access", "pass", 2.365, "ns", "at most 5", "ss_cold") in found
+    assert ("bitcell", "read_snm", "pass", 193.271, "mV", "at least 100", "ff_hot") in found
+    assert not any(row[1] == "corners" for row in found)
+    table = results.markdown(found)
+    assert "| power | linestore | at most 400 | 292.19 uW | tt |" in table
+
+
+def test_missing_report_fails(tmp_path):
+    report(tmp_path, "linestore", [])
+    with pytest.raises(SystemExit):
+        results.rows(tmp_path)
+
+
+def test_crossing_without_its_mismatch_line_fails(tmp_path):
+    (tmp_path / "snm_tt_-40_1.62.txt").write_text("row read_snm, met: 1 mV (at least 100)\n")
+    with pytest.raises(SystemExit):
+        results.crossings(tmp_path)
+
+
+def test_crossings_table(tmp_path):
+    (tmp_path / "snm_sf_125_1.98.txt").write_text(
+        "snm sf_cold temp=125.0 vdd=1.98 mismatch: read_snm_mv=157.28..223.71(sigma 13.8), "
+        "write_trip_mv=911.98..1025(sigma 21.6)\n")
+    for stem in ("access_ss_125_1.62", "macro_ff_-40_1.98", "wakeup_ff_-40_1.98"):
+        (tmp_path / f"{stem}.txt").write_text(
+            "row wake_up, met on the schematic: 80.8187 ns (at most 120) at ff_hot temp=-40.0\n")
+    text = results.crossings(tmp_path)
+    assert "     - 157.3\n     - 912.0" in text
+    assert "     - 80.8187 ns\n     - at most 120" in text
