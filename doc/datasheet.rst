@@ -105,7 +105,7 @@ A read accepted at entry edge 1 still reaches ``dout`` before edge 2. A change o
 Characteristics
 ---------------
 
-Figures are from the ``signoff run`` of commit @COMMIT@ (@DATE@) unless a line names another run. The column (cells, precharge, bitline hold, write driver and sense amplifier) is drawn, and every bench simulates its extracted netlist. The decoder, control, replica, output stage, header and sequencer are schematics with estimated wire loads, on transistors.
+Figures are from the ``signoff run`` of commit 92a4a75 (2026-12-26, inside .ci/run in a fresh clone; the rows are typed out by ``python3 doc/results.py --rst``) unless a line names another run. The column (cells, precharge, bitline hold, write driver and sense amplifier) is drawn, and every bench simulates its extracted netlist. The decoder, control, replica, output stage, header and sequencer are schematics with estimated wire loads, on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,141 @@ Figures are from the ``signoff run`` of commit @COMMIT@ (@DATE@) unless a line n
      - Worst
      - Corner
      - View
-@ROWS@
+   * - store_return_typical
+     - at most 0
+     - 0 bits
+     - tt
+     - extracted column, other blocks schematic
+   * - store_return
+     - at most 0
+     - 0 bits
+     - tt
+     - extracted column, other blocks schematic
+   * - read_access
+     - at most 5
+     - 2.36502 ns
+     - ss_cold
+     - extracted critical column, 15 columns as loads, periphery schematic
+   * - sensing_signal
+     - at least 90
+     - 288.154 mV
+     - fs_hot
+     - extracted critical column, 15 columns as loads, periphery schematic
+   * - read_snm
+     - at least 100
+     - 193.271 mV
+     - ff_hot
+     - extracted cell
+   * - retention_current
+     - at most 10
+     - 1.00956 uA
+     - ff_hot
+     - extracted column, other blocks schematic
+   * - retention_readback
+     - at most 0
+     - 0 bits
+     - ff_hot
+     - extracted column, other blocks schematic
+   * - wake_up
+     - at most 120
+     - 81.8146 ns
+     - ss_cold
+     - extracted column, other blocks schematic
+   * - power
+     - at most 400
+     - 292.192 uW
+     - tt
+     - extracted column, other blocks schematic
+   * - model_agreement
+     - 
+     - fail
+     - 
+     - 
+   * - sequencer_bench
+     - 
+     - fail
+     - 
+     - 
+   * - sequencer_reset
+     - 
+     - fail
+     - 
+     - 
+   * - sequencer_setup_slack
+     - 
+     - fail
+     - 
+     - 
+   * - sequencer_hold_slack
+     - 
+     - fail
+     - 
+     - 
+   * - sequencer_route
+     - 
+     - fail
+     - 
+     - 
+   * - write_margin
+     - at least 150
+     - 556.975 mV
+     - fs_hot
+     - extracted cell
+   * - write_margin_fs_cold
+     - at least 150
+     - 562.025 mV
+     - fs_hot
+     - extracted cell
+   * - read_snm_sf_hot
+     - at least 100
+     - 160.944 mV
+     - sf_cold
+     - extracted cell
+   * - read_snm_sf_hot_1v98
+     - at least 100
+     - 157.276 mV
+     - sf_cold
+     - extracted cell
+   * - wake_inrush
+     - at most 2
+     - 1.5137 mA
+     - ff_hot
+     - extracted column, other blocks schematic
+   * - power_budget
+     - at most 250
+     - 292.192 uW
+     - tt
+     - extracted column, other blocks schematic
+   * - read_access_stretch
+     - at most 3.5
+     - 2.36502 ns
+     - ss_cold
+     - extracted critical column, 15 columns as loads, periphery schematic
+   * - retention_current_stretch
+     - at most 3
+     - 1.00956 uA
+     - ff_hot
+     - extracted column, other blocks schematic
+   * - column_area
+     - no limit
+     - 471.24 um2
+     - 
+     - layout
+   * - read_snm
+     - at least 100
+     - 193.271 mV
+     - ff_hot
+     - extracted cell
+   * - column_read
+     - at most 0
+     - 0 bits
+     - tt
+     - extracted column
+   * - column_margin
+     - at least 0
+     - 321.576 mV
+     - fs_hot
+     - extracted column
 
 Store and return of a checkerboard and its inverse in all 16 words at 50 MHz ends with no bit error at every corner. Data read back after power-down at ff_hot matches, and so does a word written before power-down and read first after wake-up.
 
@@ -294,6 +428,7 @@ Known limits
 - The replica bitline undershoots below ground when the replica wordline falls.
 - In the retention bench a bench transistor pulls ``vddp`` to ground after entry, and the current is averaged while ``vddp`` recovers from there. Left to leakage, ``vddp`` takes many microseconds to settle, and the off headers pass the most current when it is lowest.
 - The rows store_return, wake_up, power and retention simulate the drawn column but schematics for the other blocks.
+- Power at tt is 292 uW, within the 400 uW limit but above the project's own 250 uW budget (see Power).
 
 Curves
 ------

@@ -55,7 +55,7 @@ Power-down domain
 -----------------
 
 In-rush from the large header's gate
-   With the small header cut to 20 um the wake-up still drew 5.7 mA from ``vdd`` at ff_hot (wakeup bench), at the edge that turns the large header on, when ``vddp`` was already within 0.5% of ``vdd``. The buf_16 pulled the 1.5 pF gate down in well under a nanosecond, and the gate's overlap capacitance to ``vdd`` drew the current. The gate is now driven by a buf_1, which takes a few nanoseconds, and the peak is 1.72 mA at ff_hot and 1.78 mA at ff, 1.98 V, -40 C.
+   With the small header cut to 20 um the wake-up still drew 5.7 mA from ``vdd`` at ff_hot (wakeup bench), at the edge that turns the large header on, when ``vddp`` was already within 0.5% of ``vdd``. The buf_16 pulled the 1.5 pF gate down in well under a nanosecond, and the gate's overlap capacitance to ``vdd`` drew the current. The gate is now driven by a buf_1, which takes a few nanoseconds, and the peak is 1.51 mA at ff_hot (signoff run of commit 92a4a75) and 1.81 mA at ff, 1.98 V, -40 C (crossings run).
 
 Header leakage against length
    Off-current of pfet_01v8 at ff_hot falls steeply up to L = 0.25 um and then levels off (1.16 nA/um at 0.20 um, 0.196 at 0.22, 0.043 at 0.25). L = 0.22 would meet the budget on paper but sits on the steep part of the curve, so both headers are 0.25 um long. Together they leak 27 nA at ff_hot.

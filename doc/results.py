@@ -39,11 +39,14 @@ VIEWS = {
     "wake_up": MACRO,
     "wake_inrush": MACRO,
     "power": MACRO,
+    "power_budget": MACRO,
     "column_area": "layout",
     "column_read": "extracted column",
     "column_margin": "extracted column",
 }
 
+STRETCH = re.compile(r"^stretch row (\w+), ([a-z]+)[^:]*: (-?[0-9.]+(?:e-?[0-9]+)?) (\S+) "
+                     r"\(([^)]*)\)(?: at (?!the )(\w+))?")
 VALUE = re.compile(r"^(-?[0-9.]+(?:e-?[0-9]+)?) (\S+) \(([^)]*)\)(?: at (\w+))?")
 
 
@@ -61,12 +64,21 @@ def rows(folder):
         for item in spec["items"]:
             if item["name"] == "corners":
                 continue
+            status = "open (pending)" if "[open:" in item["text"] else item["status"]
             match = VALUE.match(item["text"])
             if match is None:
-                found.append((config, item["name"], item["status"], None, "", item["text"], ""))
+                found.append((config, item["name"], "not built yet (pending)"
+                              if status.startswith("open") else status, None, "", "", ""))
                 continue
             value, unit, limit, corner = match.groups()
-            found.append((config, item["name"], item["status"], float(value), unit, limit,
+            found.append((config, item["name"], status, float(value), unit, limit, corner or ""))
+        # stretch rows are reported as notes of the spec check
+        for note in spec.get("notes", []):
+            match = STRETCH.match(note)
+            if match is None:
+                continue
+            name, status, value, unit, limit, corner = match.groups()
+            found.append((config, name, f"stretch, {status}", float(value), unit, limit,
                           corner or ""))
     return found
 

@@ -9,10 +9,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "doc"))
 import results  # noqa: E402
 
 
-def report(folder, name, items):
+def report(folder, name, items, notes=None):
     path = folder / name
     path.mkdir(parents=True)
-    spec = {"status": "pass", "items": [{"name": n, "status": s, "text": x} for n, s, x in items]}
+    spec = {"status": "pass", "items": [{"name": n, "status": s, "text": x} for n, s, x in items],
+            "notes": notes or []}
     (path / "report.json").write_text(json.dumps({"checks": {"spec": spec}}))
 
 
@@ -20,7 +21,11 @@ def three_reports(folder):
     report(folder, "linestore", [
         ("read_access", "pass", "2.365 ns (at most 5) at ss_cold; 5 values from 1.4 to 2.365"),
         ("power", "pass", "292.19 uW (at most 400) at tt"),
-        ("corners", "pass", "tt, ss_cold")])
+        ("corners", "pass", "tt, ss_cold"),
+        ("model_agreement", "fail", "there is no [[bench]] named model yet [open: not written]")], [
+        "stretch row read_access_stretch, met on the schematic: 2.36502 ns (at most 3.5) at ss_cold; 5 values",
+        "stretch row column_area, measured: 471.24 um2 (no limit) at the bounding box of column",
+        "power: the specification sets power at typical"])
     report(folder, "bitcell", [("read_snm", "pass", "193.271 mV (at least 100) at ff_hot vdd=1.62 sample 18")])
     report(folder, "column", [("column_area", "pass", "471.24 um2 (reported)")])
 
@@ -31,6 +36,10 @@ def test_rows_take_value_limit_and_corner(tmp_path):
     assert ("linestore", "read_access", "pass", 2.365, "ns", "at most 5", "ss_cold") in found
     assert ("bitcell", "read_snm", "pass", 193.271, "mV", "at least 100", "ff_hot") in found
     assert not any(row[1] == "corners" for row in found)
+    assert ("linestore", "read_access_stretch", "stretch, met", 2.36502, "ns", "at most 3.5",
+            "ss_cold") in found
+    assert ("linestore", "column_area", "stretch, measured", 471.24, "um2", "no limit", "") in found
+    assert ("linestore", "model_agreement", "not built yet (pending)", None, "", "", "") in found
     table = results.markdown(found)
     assert "| power | linestore | at most 400 | 292.19 uW | tt |" in table
 
