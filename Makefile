@@ -24,7 +24,7 @@ build: sequencer benches layout
 # layout: one Magic script a block, run in build/layout, each writing NAME.gds and NAME.mag there
 layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds) build/layout/column.gds
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/slice.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }

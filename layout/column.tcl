@@ -6,11 +6,7 @@ set periphery {sense_amp write_driver precharge bitline_hold}
 # vddp straps on metal4, over the two vss lines
 set strap_x {0.45 5.55}
 
-proc u {v} {expr {int(round($v * 200.0))}}
-proc rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] slice.tcl]
 
 # Blocks are read from their GDS, because the kit's search path holds unrelated
 # cells of the same names that a load by name could open instead.
