@@ -1,8 +1,9 @@
 // Power-down sequencer for the linestore periphery, on the always-on supply.
 // The state walks one step per clock edge toward the level that sleep asks for, and a change
 // of sleep halfway through entry or wake-up turns the walk around from the current step.
-// Each output is a flop bit of the state code and cannot glitch. The sequencer's own clock
-// is gated off in the power-down state while the pipeline clock keeps running.
+// Each output is a flop bit of the state code and cannot glitch, and the sequencer's own clock
+// stops in the power-down state. Reset takes effect at once and is released through two flops
+// on that clock, so rst_n may rise at any time.
 
 module sequencer #(
     // Wake-up cycles with the small header alone, then with both headers before release
@@ -31,9 +32,11 @@ module sequencer #(
         DOWN      = 4'b1110
     } step_t;
 
-    step_t step, step_next;
-    logic  own_clock, own_clock_enable;
-    logic  dwell_done;
+    step_t      step, step_next;
+    logic       own_clock, own_clock_enable;
+    logic       dwell_done;
+    logic [1:0] reset_sync;
+    logic       step_rst_n;
 
     // Own clock gate
     // Only DOWN has the small header off, so its code bit alone marks the stopped state.
@@ -75,10 +78,20 @@ module sequencer #(
         end
     end
 
-    // rst_n arrives already released in step with clk, so it is not resynchronised here.
+    // Reset synchroniser
+    // It runs on the own clock, so it holds still in power-down. That clock is open in reset
+    // while sleep is low, and with sleep high the sequencer is already where reset puts it.
     always_ff @(posedge own_clock or negedge rst_n) begin
-        if (!rst_n) step <= DOWN;
-        else        step <= step_next;
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign step_rst_n = reset_sync[1];
+
+    // State
+    always_ff @(posedge own_clock or negedge step_rst_n) begin
+        if (!step_rst_n) step <= DOWN;
+        else             step <= step_next;
     end
 
     // Wake-up dwell
@@ -92,8 +105,8 @@ module sequencer #(
         assign dwell_done = (step == LARGE_OFF) ? (count == BITS'(SMALL_HEADER_CYCLES - 1))
                                                 : (count == BITS'(LARGE_HEADER_CYCLES - 1));
 
-        always_ff @(posedge own_clock or negedge rst_n) begin
-            if (!rst_n)                 count <= '0;
+        always_ff @(posedge own_clock or negedge step_rst_n) begin
+            if (!step_rst_n)            count <= '0;
             else if (step_next != step) count <= '0;
             else if (!dwell_done)       count <= count + 1'b1;
         end
