@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BLOCKS := bitcell precharge bitline_hold write_driver sense_amp
 
-.PHONY: all build benches layout macro check test signoff crossings clean
+.PHONY: all build benches layout macro check test signoff crossings clean sequencer_flow
 
 all: macro
 
@@ -51,6 +51,10 @@ signoff: build
 	@for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || exit 1; done
 
 check: test signoff
+
+# sequencer through the stock OpenROAD flow, into build/sequencer_flow
+sequencer_flow:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m flow.run
 
 # Crossings of the specification's ranges that the five corners leave out, run
 # once outside CI; each bench's output lands in build/crossings and the figures
