@@ -20,15 +20,8 @@ xrpl3_ph rpl3_m vddp vddp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as
 xrpl3_pl rpl3 rp_n rpl3_m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ row input load, held off
 xrpl3_nl rpl3 rp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ row input load
 
-xrr_ph rr_m vss vddp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as a row, tied on
-xrr_pl rr rp_n rr_m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as a row
-xrr_nh rr vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a row, tied off
-xrr_nl rr rp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a row
-xrr_a_n rr_b rr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as a row
-xrr_a_p rr_b rr vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as a row
-xrr_d_n rwl rr_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as a row
-xrr_d_p rwl rr_b vddp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as a row
-cw_rwl rwl vss 4.5f
+* a decoder row on the replica predecode line, always selected
+xrow vss rp_n rwl vddp vdd vss decoder_row
 
 * replica cells on rwl, loaded like a main wordline; the first k hold 0 on rbl
 * and pull it down, the rest hold 1 (on tied low)

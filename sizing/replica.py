@@ -16,7 +16,8 @@ from .corners import CORNERS, KIT, PDK_ROOT, lib_line
 
 ROOT = Path(__file__).resolve().parent.parent
 DRAWN = ("bitcell", "precharge", "bitline_hold", "write_driver", "sense_amp", "column")
-SCHEMATIC = ("row_decoder", "control", "replica_cell", "output", "clamps", "header")
+SCHEMATIC = ("row_decoder", "decoder_row", "control", "input_latch", "data_buffer", "replica_cell",
+             "output", "output_bit", "clamps", "header")
 EXTRACTED = ROOT / "build" / "extracted"
 KIT_CELLS = ROOT / "build" / "sequencer" / "sky130_fd_sc_hd_cells.spice"
 SPLIT_FLOOR_MV = 90.0
