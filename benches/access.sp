@@ -37,9 +37,8 @@ xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre
 .ends read_path
 .include build/sequencer/sky130_fd_sc_hd_cells.spice
 
-* supplies; the bench's own flip-flops run from vbench
+* supplies
 vsup vdd 0 {vdd}
-vbench vbench 0 {vdd}
 
 * clock, 50 MHz, 100 ps edges through 50 ohm
 vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
@@ -49,103 +48,104 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})
 rrst rst_src rst_n 1k
 
-* inputs from the pipeline's flip-flops on clk
-vd_ce d_ce 0 pwl(0n {1*vdd})
-xff_ce clk d_ce 0 0 vbench vbench ce sky130_fd_sc_hd__dfxtp_1
-vd_we d_we 0 pwl(0n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
-xff_we clk d_we 0 0 vbench vbench we sky130_fd_sc_hd__dfxtp_1
-vd_a0 d_a0 0 pwl(0n {1*vdd} 20n {1*vdd} 20.1n {0*vdd} 40n {0*vdd} 40.1n {1*vdd} 60n {1*vdd} 60.1n {0*vdd} 80n {0*vdd} 80.1n {1*vdd})
-xff_a0 clk d_a0 0 0 vbench vbench a0 sky130_fd_sc_hd__dfxtp_1
-vd_a1 d_a1 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd} 60n {0*vdd} 60.1n {1*vdd} 80n {1*vdd} 80.1n {0*vdd})
-xff_a1 clk d_a1 0 0 vbench vbench a1 sky130_fd_sc_hd__dfxtp_1
+* inputs through 50 ohm, 100 ps edges, settled half a cycle before their edge
+vd_ce d_ce 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd})
+rd_ce d_ce ce 50
+vd_we d_we 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 60n {1*vdd} 60.1n {0*vdd})
+rd_we d_we we 50
+vd_a0 d_a0 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd} 60n {0*vdd} 60.1n {1*vdd} 80n {1*vdd} 80.1n {0*vdd} 100n {0*vdd} 100.1n {1*vdd})
+rd_a0 d_a0 a0 50
+vd_a1 d_a1 0 pwl(0n {0*vdd} 40n {0*vdd} 40.1n {1*vdd} 60n {1*vdd} 60.1n {0*vdd} 80n {0*vdd} 80.1n {1*vdd} 100n {1*vdd} 100.1n {0*vdd})
+rd_a1 d_a1 a1 50
 vd_a2 d_a2 0 pwl(0n {0*vdd})
-xff_a2 clk d_a2 0 0 vbench vbench a2 sky130_fd_sc_hd__dfxtp_1
+rd_a2 d_a2 a2 50
 vd_a3 d_a3 0 pwl(0n {0*vdd})
-xff_a3 clk d_a3 0 0 vbench vbench a3 sky130_fd_sc_hd__dfxtp_1
-vd_din0 d_din0 0 pwl(0n {1*vdd} 20n {1*vdd} 20.1n {0*vdd})
-xff_din0 clk d_din0 0 0 vbench vbench din0 sky130_fd_sc_hd__dfxtp_1
-vd_din1 d_din1 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
-xff_din1 clk d_din1 0 0 vbench vbench din1 sky130_fd_sc_hd__dfxtp_1
-vd_din2 d_din2 0 pwl(0n {1*vdd} 20n {1*vdd} 20.1n {0*vdd})
-xff_din2 clk d_din2 0 0 vbench vbench din2 sky130_fd_sc_hd__dfxtp_1
-vd_din3 d_din3 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
-xff_din3 clk d_din3 0 0 vbench vbench din3 sky130_fd_sc_hd__dfxtp_1
-vd_din4 d_din4 0 pwl(0n {1*vdd} 20n {1*vdd} 20.1n {0*vdd})
-xff_din4 clk d_din4 0 0 vbench vbench din4 sky130_fd_sc_hd__dfxtp_1
-vd_din5 d_din5 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
-xff_din5 clk d_din5 0 0 vbench vbench din5 sky130_fd_sc_hd__dfxtp_1
-vd_din6 d_din6 0 pwl(0n {1*vdd} 20n {1*vdd} 20.1n {0*vdd})
-xff_din6 clk d_din6 0 0 vbench vbench din6 sky130_fd_sc_hd__dfxtp_1
-vd_din7 d_din7 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
-xff_din7 clk d_din7 0 0 vbench vbench din7 sky130_fd_sc_hd__dfxtp_1
-vd_din8 d_din8 0 pwl(0n {1*vdd} 20n {1*vdd} 20.1n {0*vdd})
-xff_din8 clk d_din8 0 0 vbench vbench din8 sky130_fd_sc_hd__dfxtp_1
-vd_din9 d_din9 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
-xff_din9 clk d_din9 0 0 vbench vbench din9 sky130_fd_sc_hd__dfxtp_1
-vd_din10 d_din10 0 pwl(0n {1*vdd} 20n {1*vdd} 20.1n {0*vdd})
-xff_din10 clk d_din10 0 0 vbench vbench din10 sky130_fd_sc_hd__dfxtp_1
-vd_din11 d_din11 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
-xff_din11 clk d_din11 0 0 vbench vbench din11 sky130_fd_sc_hd__dfxtp_1
-vd_din12 d_din12 0 pwl(0n {1*vdd} 20n {1*vdd} 20.1n {0*vdd})
-xff_din12 clk d_din12 0 0 vbench vbench din12 sky130_fd_sc_hd__dfxtp_1
-vd_din13 d_din13 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
-xff_din13 clk d_din13 0 0 vbench vbench din13 sky130_fd_sc_hd__dfxtp_1
-vd_din14 d_din14 0 pwl(0n {1*vdd} 20n {1*vdd} 20.1n {0*vdd})
-xff_din14 clk d_din14 0 0 vbench vbench din14 sky130_fd_sc_hd__dfxtp_1
-vd_din15 d_din15 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
-xff_din15 clk d_din15 0 0 vbench vbench din15 sky130_fd_sc_hd__dfxtp_1
+rd_a3 d_a3 a3 50
+vd_din0 d_din0 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
+rd_din0 d_din0 din0 50
+vd_din1 d_din1 0 pwl(0n {0*vdd} 40n {0*vdd} 40.1n {1*vdd} 60n {1*vdd} 60.1n {0*vdd})
+rd_din1 d_din1 din1 50
+vd_din2 d_din2 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
+rd_din2 d_din2 din2 50
+vd_din3 d_din3 0 pwl(0n {0*vdd} 40n {0*vdd} 40.1n {1*vdd} 60n {1*vdd} 60.1n {0*vdd})
+rd_din3 d_din3 din3 50
+vd_din4 d_din4 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
+rd_din4 d_din4 din4 50
+vd_din5 d_din5 0 pwl(0n {0*vdd} 40n {0*vdd} 40.1n {1*vdd} 60n {1*vdd} 60.1n {0*vdd})
+rd_din5 d_din5 din5 50
+vd_din6 d_din6 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
+rd_din6 d_din6 din6 50
+vd_din7 d_din7 0 pwl(0n {0*vdd} 40n {0*vdd} 40.1n {1*vdd} 60n {1*vdd} 60.1n {0*vdd})
+rd_din7 d_din7 din7 50
+vd_din8 d_din8 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
+rd_din8 d_din8 din8 50
+vd_din9 d_din9 0 pwl(0n {0*vdd} 40n {0*vdd} 40.1n {1*vdd} 60n {1*vdd} 60.1n {0*vdd})
+rd_din9 d_din9 din9 50
+vd_din10 d_din10 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
+rd_din10 d_din10 din10 50
+vd_din11 d_din11 0 pwl(0n {0*vdd} 40n {0*vdd} 40.1n {1*vdd} 60n {1*vdd} 60.1n {0*vdd})
+rd_din11 d_din11 din11 50
+vd_din12 d_din12 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
+rd_din12 d_din12 din12 50
+vd_din13 d_din13 0 pwl(0n {0*vdd} 40n {0*vdd} 40.1n {1*vdd} 60n {1*vdd} 60.1n {0*vdd})
+rd_din13 d_din13 din13 50
+vd_din14 d_din14 0 pwl(0n {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 40n {1*vdd} 40.1n {0*vdd})
+rd_din14 d_din14 din14 50
+vd_din15 d_din15 0 pwl(0n {0*vdd} 40n {0*vdd} 40.1n {1*vdd} 60n {1*vdd} 60.1n {0*vdd})
+rd_din15 d_din15 din15 50
 vd_sleep d_sleep 0 pwl(0n {0*vdd})
-xff_sleep clk d_sleep 0 0 vbench vbench sleep sky130_fd_sc_hd__dfxtp_1
+rd_sleep d_sleep sleep 50
 
 * dout loads: 10 fF of wire and the reader's flip-flop, through a 0 V meter
+* the reader is its D pin, 1.68 fF in the kit's typical Liberty, to keep the run short
 vm_dout0 dout0 load0 0
 cw_dout0 load0 0 10f
-xreader0 clk load0 0 0 vbench vbench q_reader0 sky130_fd_sc_hd__dfxtp_1
+c_reader0 load0 0 1.68f
 vm_dout1 dout1 load1 0
 cw_dout1 load1 0 10f
-xreader1 clk load1 0 0 vbench vbench q_reader1 sky130_fd_sc_hd__dfxtp_1
+c_reader1 load1 0 1.68f
 vm_dout2 dout2 load2 0
 cw_dout2 load2 0 10f
-xreader2 clk load2 0 0 vbench vbench q_reader2 sky130_fd_sc_hd__dfxtp_1
+c_reader2 load2 0 1.68f
 vm_dout3 dout3 load3 0
 cw_dout3 load3 0 10f
-xreader3 clk load3 0 0 vbench vbench q_reader3 sky130_fd_sc_hd__dfxtp_1
+c_reader3 load3 0 1.68f
 vm_dout4 dout4 load4 0
 cw_dout4 load4 0 10f
-xreader4 clk load4 0 0 vbench vbench q_reader4 sky130_fd_sc_hd__dfxtp_1
+c_reader4 load4 0 1.68f
 vm_dout5 dout5 load5 0
 cw_dout5 load5 0 10f
-xreader5 clk load5 0 0 vbench vbench q_reader5 sky130_fd_sc_hd__dfxtp_1
+c_reader5 load5 0 1.68f
 vm_dout6 dout6 load6 0
 cw_dout6 load6 0 10f
-xreader6 clk load6 0 0 vbench vbench q_reader6 sky130_fd_sc_hd__dfxtp_1
+c_reader6 load6 0 1.68f
 vm_dout7 dout7 load7 0
 cw_dout7 load7 0 10f
-xreader7 clk load7 0 0 vbench vbench q_reader7 sky130_fd_sc_hd__dfxtp_1
+c_reader7 load7 0 1.68f
 vm_dout8 dout8 load8 0
 cw_dout8 load8 0 10f
-xreader8 clk load8 0 0 vbench vbench q_reader8 sky130_fd_sc_hd__dfxtp_1
+c_reader8 load8 0 1.68f
 vm_dout9 dout9 load9 0
 cw_dout9 load9 0 10f
-xreader9 clk load9 0 0 vbench vbench q_reader9 sky130_fd_sc_hd__dfxtp_1
+c_reader9 load9 0 1.68f
 vm_dout10 dout10 load10 0
 cw_dout10 load10 0 10f
-xreader10 clk load10 0 0 vbench vbench q_reader10 sky130_fd_sc_hd__dfxtp_1
+c_reader10 load10 0 1.68f
 vm_dout11 dout11 load11 0
 cw_dout11 load11 0 10f
-xreader11 clk load11 0 0 vbench vbench q_reader11 sky130_fd_sc_hd__dfxtp_1
+c_reader11 load11 0 1.68f
 vm_dout12 dout12 load12 0
 cw_dout12 load12 0 10f
-xreader12 clk load12 0 0 vbench vbench q_reader12 sky130_fd_sc_hd__dfxtp_1
+c_reader12 load12 0 1.68f
 vm_dout13 dout13 load13 0
 cw_dout13 load13 0 10f
-xreader13 clk load13 0 0 vbench vbench q_reader13 sky130_fd_sc_hd__dfxtp_1
+c_reader13 load13 0 1.68f
 vm_dout14 dout14 load14 0
 cw_dout14 load14 0 10f
-xreader14 clk load14 0 0 vbench vbench q_reader14 sky130_fd_sc_hd__dfxtp_1
+c_reader14 load14 0 1.68f
 vm_dout15 dout15 load15 0
 cw_dout15 load15 0 10f
-xreader15 clk load15 0 0 vbench vbench q_reader15 sky130_fd_sc_hd__dfxtp_1
+c_reader15 load15 0 1.68f
 
 xdut clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready vdd 0 read_path
 

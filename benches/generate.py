@@ -86,15 +86,30 @@ def pwl_for_flop(levels):
     return f"pwl({text})"
 
 
+def pwl_direct(levels):
+    """PWL on an input driven straight from a source: the level for edge i is set mid-cycle before it."""
+    points = [(0.0, levels[0] if levels else 0)]
+    for edge in range(1, len(levels)):
+        if levels[edge] != points[-1][1]:
+            t = edge_ns(edge) - PERIOD_NS / 2
+            points.append((t, points[-1][1]))
+            points.append((t + 0.1, levels[edge]))
+    text = " ".join(f"{t:g}n {{{level}*vdd}}" for t, level in points)
+    return f"pwl({text})"
+
+
 MACRO_PORTS = ("clk ce we a0 a1 a2 a3 " + " ".join(f"din{i}" for i in range(BITS)) + " "
                + " ".join(f"dout{i}" for i in range(BITS)) + " sleep rst_n ready vdd 0")
 
 
-def header(title, schedule, stop_ns, saves, discharge=None, step_ns=0.5, reader_cells=False,
-           dut=None):
+def header(title, schedule, stop_ns, saves, discharge=None, step_ns=0.5, dut=None,
+           flops=None):
+    """flops: the inputs that come from the pipeline's flip-flops on clk, every one
+    when None; the others come from sources."""
     """discharge: None, or a list of (start, end) windows in ns, beyond the
     operating point, in which vddp is pulled to ground."""
     names = ["ce", "we"] + [f"a{i}" for i in range(4)] + [f"din{i}" for i in range(BITS)] + ["sleep"]
+    flops = names if flops is None else flops
     if dut is None:
         dut = [".include cells/linestore.spice"], ["xdut " + MACRO_PORTS + " linestore"]
     includes, instances = dut
@@ -102,9 +117,8 @@ def header(title, schedule, stop_ns, saves, discharge=None, step_ns=0.5, reader_
              ".include cells/column.spice"] + includes + [
              f".include {KIT_CELLS}",
              "",
-             "* supplies; the bench's own flip-flops run from vbench",
-             "vsup vdd 0 {vdd}",
-             "vbench vbench 0 {vdd}",
+             "* supplies" + ("; the bench's own flip-flops run from vbench" if flops else ""),
+             "vsup vdd 0 {vdd}"] + (["vbench vbench 0 {vdd}"] if flops else []) + [
              "",
              "* clock, 50 MHz, 100 ps edges through 50 ohm",
              f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS:g}n 100p 100p {PERIOD_NS / 2 - 0.1:g}n {PERIOD_NS:g}n)",
@@ -114,20 +128,26 @@ def header(title, schedule, stop_ns, saves, discharge=None, step_ns=0.5, reader_
              "vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})",
              "rrst rst_src rst_n 1k",
              "",
-             "* inputs from the pipeline's flip-flops on clk"]
-    for name in names:
-        lines.append(f"vd_{name} d_{name} 0 {pwl_for_flop(schedule.levels(name))}")
-        lines.append(f"xff_{name} clk d_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__dfxtp_1")
-    lines += ["", "* dout loads: 10 fF of wire and the reader's flip-flop, through a 0 V meter"]
-    if not reader_cells:
-        lines.append("* the reader is its D pin, 1.68 fF in the kit's typical Liberty, to keep the run short")
+             ]
+    if flops:
+        lines.append("* inputs from the pipeline's flip-flops on clk")
+        for name in flops:
+            lines.append(f"vd_{name} d_{name} 0 {pwl_for_flop(schedule.levels(name))}")
+            lines.append(f"xff_{name} clk d_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__dfxtp_1")
+    driven = [name for name in names if name not in flops]
+    if driven:
+        # The input latches' hold time is the store-and-return bench's, so the
+        # other benches drive these from sources to keep their device count down.
+        lines.append("* inputs through 50 ohm, 100 ps edges, settled half a cycle before their edge")
+        for name in driven:
+            lines.append(f"vd_{name} d_{name} 0 {pwl_direct(schedule.levels(name))}")
+            lines.append(f"rd_{name} d_{name} {name} 50")
+    lines += ["", "* dout loads: 10 fF of wire and the reader's flip-flop, through a 0 V meter",
+              "* the reader is its D pin, 1.68 fF in the kit's typical Liberty, to keep the run short"]
     for bit in range(BITS):
         lines.append(f"vm_dout{bit} dout{bit} load{bit} 0")
         lines.append(f"cw_dout{bit} load{bit} 0 {LOAD_WIRE_F * 1e15:g}f")
-        if reader_cells:
-            lines.append(f"xreader{bit} clk load{bit} 0 0 vbench vbench q_reader{bit} sky130_fd_sc_hd__dfxtp_1")
-        else:
-            lines.append(f"c_reader{bit} load{bit} 0 {LOAD_READER_F * 1e15:g}f")
+        lines.append(f"c_reader{bit} load{bit} 0 {LOAD_READER_F * 1e15:g}f")
     lines += [""] + instances
     # The transient operating point ignores .ic and .nodeset, so vddp is pulled
     # to ground by a bench device while it runs, and again in any later window.
@@ -273,7 +293,7 @@ def access():
     saves = ["xdut.sae", "xdut.wl1"] + [f"xdut.xcol{bit}.{line}" for bit in range(BITS)
                                         for line in ("bl", "blb")]
     lines = header("read access and bitline split", schedule, stop, saves,
-                   step_ns=0.1, reader_cells=True, dut=read_path())
+                   step_ns=0.1, dut=read_path(), flops=())
     lines += read_check(schedule)
     lines += access_lines(schedule, schedule.reads[1:])
     # wordline to sae on the last read, the timing that the column bench applies
@@ -310,7 +330,7 @@ def wakeup():
     window = (edge_ns(down + 4) + 1, edge_ns(WAKE_SLEEP_EDGE) - 2)
     lines = header("wake-up from power-down to the first correct read", schedule, stop,
                    ["vsup#branch", "xdut.pclk", "xdut.vddp", "xdut.hdr_large_n"], discharge=[window],
-                   step_ns=0.25)
+                   step_ns=0.25, flops=("sleep",))
     t_release = edge_ns(WAKE_SLEEP_EDGE)
     lines += ["let highv = v(vdd)[0]*0.9", "set highvv = $&highv",
               f"meas tran sleep_fall when v(sleep)=$halfv fall=1 td={t_release - 1:g}n"]
@@ -367,7 +387,8 @@ def retention():
     # small header is off, and the window starts 20 ns after it lets go.
     release = edge_ns(down + 16)
     lines = header("retention: power-down current and read-back", schedule, stop,
-                   ["vsup#branch", "xdut.vddp"], discharge=[(edge_ns(down + 5), release)])
+                   ["vsup#branch", "xdut.vddp"], discharge=[(edge_ns(down + 5), release)],
+                   flops=("sleep",))
     # the first read is sampled just before the edge at which iso rises
     lines += read_check(schedule)
     t_end = edge_ns(up) - 1
@@ -399,7 +420,7 @@ def power():
     start, stop = edge_ns(first), edge_ns(first + POWER_CYCLES)
     saves = ["vsup#branch"] + [f"vm_dout{bit}#branch" for bit in range(BITS)]
     lines = header("average supply power, alternating read and write", schedule, stop + 1, saves,
-                   discharge=[], step_ns=0.25)
+                   discharge=[], step_ns=0.25, flops=("sleep",))
     lines += read_check(schedule)
     lines += [f"meas tran ivdd avg i(vsup) from={start:g}n to={stop:g}n", "let qload = 0"]
     # The charge the supply gives a pin's load is its capacitance times each

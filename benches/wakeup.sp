@@ -16,52 +16,53 @@ vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})
 rrst rst_src rst_n 1k
 
 * inputs from the pipeline's flip-flops on clk
-vd_ce d_ce 0 pwl(0n {0*vdd} 120n {0*vdd} 120.1n {1*vdd} 140n {1*vdd} 140.1n {0*vdd} 320n {0*vdd} 320.1n {1*vdd})
-xff_ce clk d_ce 0 0 vbench vbench ce sky130_fd_sc_hd__dfxtp_1
-vd_we d_we 0 pwl(0n {0*vdd} 120n {0*vdd} 120.1n {1*vdd} 140n {1*vdd} 140.1n {0*vdd})
-xff_we clk d_we 0 0 vbench vbench we sky130_fd_sc_hd__dfxtp_1
-vd_a0 d_a0 0 pwl(0n {0*vdd} 120n {0*vdd} 120.1n {1*vdd} 140n {1*vdd} 140.1n {0*vdd} 320n {0*vdd} 320.1n {1*vdd})
-xff_a0 clk d_a0 0 0 vbench vbench a0 sky130_fd_sc_hd__dfxtp_1
-vd_a1 d_a1 0 pwl(0n {0*vdd} 120n {0*vdd} 120.1n {1*vdd} 140n {1*vdd} 140.1n {0*vdd} 320n {0*vdd} 320.1n {1*vdd})
-xff_a1 clk d_a1 0 0 vbench vbench a1 sky130_fd_sc_hd__dfxtp_1
-vd_a2 d_a2 0 pwl(0n {0*vdd})
-xff_a2 clk d_a2 0 0 vbench vbench a2 sky130_fd_sc_hd__dfxtp_1
-vd_a3 d_a3 0 pwl(0n {0*vdd})
-xff_a3 clk d_a3 0 0 vbench vbench a3 sky130_fd_sc_hd__dfxtp_1
-vd_din0 d_din0 0 pwl(0n {0*vdd} 120n {0*vdd} 120.1n {1*vdd} 140n {1*vdd} 140.1n {0*vdd})
-xff_din0 clk d_din0 0 0 vbench vbench din0 sky130_fd_sc_hd__dfxtp_1
-vd_din1 d_din1 0 pwl(0n {0*vdd})
-xff_din1 clk d_din1 0 0 vbench vbench din1 sky130_fd_sc_hd__dfxtp_1
-vd_din2 d_din2 0 pwl(0n {0*vdd} 120n {0*vdd} 120.1n {1*vdd} 140n {1*vdd} 140.1n {0*vdd})
-xff_din2 clk d_din2 0 0 vbench vbench din2 sky130_fd_sc_hd__dfxtp_1
-vd_din3 d_din3 0 pwl(0n {0*vdd})
-xff_din3 clk d_din3 0 0 vbench vbench din3 sky130_fd_sc_hd__dfxtp_1
-vd_din4 d_din4 0 pwl(0n {0*vdd})
-xff_din4 clk d_din4 0 0 vbench vbench din4 sky130_fd_sc_hd__dfxtp_1
-vd_din5 d_din5 0 pwl(0n {0*vdd} 120n {0*vdd} 120.1n {1*vdd} 140n {1*vdd} 140.1n {0*vdd})
-xff_din5 clk d_din5 0 0 vbench vbench din5 sky130_fd_sc_hd__dfxtp_1
-vd_din6 d_din6 0 pwl(0n {0*vdd})
-xff_din6 clk d_din6 0 0 vbench vbench din6 sky130_fd_sc_hd__dfxtp_1
-vd_din7 d_din7 0 pwl(0n {0*vdd} 120n {0*vdd} 120.1n {1*vdd} 140n {1*vdd} 140.1n {0*vdd})
-xff_din7 clk d_din7 0 0 vbench vbench din7 sky130_fd_sc_hd__dfxtp_1
-vd_din8 d_din8 0 pwl(0n {0*vdd} 120n {0*vdd} 120.1n {1*vdd} 140n {1*vdd} 140.1n {0*vdd})
-xff_din8 clk d_din8 0 0 vbench vbench din8 sky130_fd_sc_hd__dfxtp_1
-vd_din9 d_din9 0 pwl(0n {0*vdd})
-xff_din9 clk d_din9 0 0 vbench vbench din9 sky130_fd_sc_hd__dfxtp_1
-vd_din10 d_din10 0 pwl(0n {0*vdd} 120n {0*vdd} 120.1n {1*vdd} 140n {1*vdd} 140.1n {0*vdd})
-xff_din10 clk d_din10 0 0 vbench vbench din10 sky130_fd_sc_hd__dfxtp_1
-vd_din11 d_din11 0 pwl(0n {0*vdd})
-xff_din11 clk d_din11 0 0 vbench vbench din11 sky130_fd_sc_hd__dfxtp_1
-vd_din12 d_din12 0 pwl(0n {0*vdd})
-xff_din12 clk d_din12 0 0 vbench vbench din12 sky130_fd_sc_hd__dfxtp_1
-vd_din13 d_din13 0 pwl(0n {0*vdd} 120n {0*vdd} 120.1n {1*vdd} 140n {1*vdd} 140.1n {0*vdd})
-xff_din13 clk d_din13 0 0 vbench vbench din13 sky130_fd_sc_hd__dfxtp_1
-vd_din14 d_din14 0 pwl(0n {0*vdd})
-xff_din14 clk d_din14 0 0 vbench vbench din14 sky130_fd_sc_hd__dfxtp_1
-vd_din15 d_din15 0 pwl(0n {0*vdd} 120n {0*vdd} 120.1n {1*vdd} 140n {1*vdd} 140.1n {0*vdd})
-xff_din15 clk d_din15 0 0 vbench vbench din15 sky130_fd_sc_hd__dfxtp_1
 vd_sleep d_sleep 0 pwl(0n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 320n {1*vdd} 320.1n {0*vdd})
 xff_sleep clk d_sleep 0 0 vbench vbench sleep sky130_fd_sc_hd__dfxtp_1
+* inputs through 50 ohm, 100 ps edges, settled half a cycle before their edge
+vd_ce d_ce 0 pwl(0n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 160n {1*vdd} 160.1n {0*vdd} 340n {0*vdd} 340.1n {1*vdd})
+rd_ce d_ce ce 50
+vd_we d_we 0 pwl(0n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 160n {1*vdd} 160.1n {0*vdd})
+rd_we d_we we 50
+vd_a0 d_a0 0 pwl(0n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 160n {1*vdd} 160.1n {0*vdd} 340n {0*vdd} 340.1n {1*vdd})
+rd_a0 d_a0 a0 50
+vd_a1 d_a1 0 pwl(0n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 160n {1*vdd} 160.1n {0*vdd} 340n {0*vdd} 340.1n {1*vdd})
+rd_a1 d_a1 a1 50
+vd_a2 d_a2 0 pwl(0n {0*vdd})
+rd_a2 d_a2 a2 50
+vd_a3 d_a3 0 pwl(0n {0*vdd})
+rd_a3 d_a3 a3 50
+vd_din0 d_din0 0 pwl(0n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 160n {1*vdd} 160.1n {0*vdd})
+rd_din0 d_din0 din0 50
+vd_din1 d_din1 0 pwl(0n {0*vdd})
+rd_din1 d_din1 din1 50
+vd_din2 d_din2 0 pwl(0n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 160n {1*vdd} 160.1n {0*vdd})
+rd_din2 d_din2 din2 50
+vd_din3 d_din3 0 pwl(0n {0*vdd})
+rd_din3 d_din3 din3 50
+vd_din4 d_din4 0 pwl(0n {0*vdd})
+rd_din4 d_din4 din4 50
+vd_din5 d_din5 0 pwl(0n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 160n {1*vdd} 160.1n {0*vdd})
+rd_din5 d_din5 din5 50
+vd_din6 d_din6 0 pwl(0n {0*vdd})
+rd_din6 d_din6 din6 50
+vd_din7 d_din7 0 pwl(0n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 160n {1*vdd} 160.1n {0*vdd})
+rd_din7 d_din7 din7 50
+vd_din8 d_din8 0 pwl(0n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 160n {1*vdd} 160.1n {0*vdd})
+rd_din8 d_din8 din8 50
+vd_din9 d_din9 0 pwl(0n {0*vdd})
+rd_din9 d_din9 din9 50
+vd_din10 d_din10 0 pwl(0n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 160n {1*vdd} 160.1n {0*vdd})
+rd_din10 d_din10 din10 50
+vd_din11 d_din11 0 pwl(0n {0*vdd})
+rd_din11 d_din11 din11 50
+vd_din12 d_din12 0 pwl(0n {0*vdd})
+rd_din12 d_din12 din12 50
+vd_din13 d_din13 0 pwl(0n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 160n {1*vdd} 160.1n {0*vdd})
+rd_din13 d_din13 din13 50
+vd_din14 d_din14 0 pwl(0n {0*vdd})
+rd_din14 d_din14 din14 50
+vd_din15 d_din15 0 pwl(0n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 160n {1*vdd} 160.1n {0*vdd})
+rd_din15 d_din15 din15 50
 
 * dout loads: 10 fF of wire and the reader's flip-flop, through a 0 V meter
 * the reader is its D pin, 1.68 fF in the kit's typical Liberty, to keep the run short
