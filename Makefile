@@ -39,6 +39,7 @@ benches:
 	@for deck in build/benches/*.sp; do \
 	  cmp -s $$deck benches/$$(basename $$deck) || { echo "benches/$$(basename $$deck) differs from benches/generate.py"; exit 1; }; \
 	done
+	$(PYTHON) -m model.offset_deck --check
 
 # main job: store and return at typical
 macro: build

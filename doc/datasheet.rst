@@ -50,7 +50,7 @@ Pins
      - 1 requests power-down. It must change synchronously to ``clk``.
    * - ``rst_n``
      - input
-     - sequencer reset, asserted asynchronously. Its release must be synchronous to ``clk``. Reset leaves the macro powered down, and the first wake-up follows.
+     - sequencer reset, asserted asynchronously. Its release passes a two-flop synchroniser inside the sequencer, so it may rise at any time. Reset leaves the macro powered down, and the first wake-up follows.
    * - ``ready``
      - output
      - 1 while accesses are accepted
@@ -101,6 +101,8 @@ An access is accepted only on an edge at which ``ready`` was already high. ``dou
      - first access accepted
 
 A read accepted at entry edge 1 still reaches ``dout`` before edge 2. A change of ``sleep`` during a sequence walks it back from the step it has reached.
+
+``rst_n`` low puts the sequencer in the power-down state at once. Its rise is taken by two flip-flops on the sequencer's own clock, so the state is released at the second rising edge of ``clk`` after it, and with ``sleep`` low the three wake-up steps follow. ``ready`` is therefore high after the fifth rising edge after the release, and the first access is taken at the sixth. With ``sleep`` high the sequencer stays powered down, with its clock stopped, until ``sleep`` falls.
 
 Characteristics
 ---------------
@@ -254,6 +256,72 @@ Figures are from the ``signoff run`` of commit 92a4a75 (2026-12-26, inside .ci/r
 Store and return of a checkerboard and its inverse in all 16 words at 50 MHz ends with no bit error at every corner. Data read back after power-down at ff_hot matches, and so does a word written before power-down and read first after wake-up.
 
 The column bench reads both data values through the sense amplifier on the drawn column with the cells and the amplifier under mismatch (40 samples at each corner). It applies the wordline-to-``sae`` delay that the access bench measures at the same corner, and finds each sample's own amplifier offset from a ladder of forced bitline differences in 8 mV steps.
+
+Behavioural model
+-----------------
+
+The model (model/) predicts a read's access time and its read-error probability from figures that block benches measure at the corner it is run at. Its command bench (``python3 -m model``, bench ``model``) runs four decks through the netlists and corner that ``signoff`` gives it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Figures
+   * - array (model/decks/array.sp)
+     - 8 extracted cells reading and 8 leaking, the extracted column, two replicas
+     - cell current against wordline level in tenths of ``vdd``, leakage onto a bitline, bitline and replica-bitline capacitance from a 20 uA draw, the replica's trip level
+   * - path (model/decks/path.sp)
+     - clock gate, control, decoder, replica, clamps, a row of 16 extracted cells, 16 extracted sense amplifiers with their bitlines driven, output stage with its ``dout`` loads
+     - clock to replica wordline, both wordlines' 10% and 90% points, replica trip to ``sae``, ``sae`` to ``q`` and ``q`` to ``dout`` of the last bit
+   * - offset (model/decks/offset.sp)
+     - 32 extracted sense amplifiers, each its own mismatch draw
+     - each amplifier's offset by bisection, their mean and sigma
+   * - access (benches/access.sp)
+     - the extracted critical column with 15 columns as loads, decoder and replica schematic
+     - clock to the last ``dout`` bit, the split at ``sae``
+
+The model then computes, for the last bit of a read of a word whose every bit toggles,
+
+- t_access = t_wordline + t_replica + t_sae + t_sense + t_output,
+- t_replica, the time after the replica wordline's 50% point at which k replica cells have drawn C_rbl (vdd - V_trip) from the replica bitline, with the wordline taken as a ramp through its 10% and 90% points and the cell current read from its table at each level. With a step wordline this is C_rbl (vdd - V_trip) / (k I_cell),
+- the split at ``sae``, the read cell's charge up to ``sae`` at 50% less the leakage of 15 unselected cells onto the other bitline, over C_bl,
+- the bit-error probability Phi(-(split - abs(mu_os)) / sigma_os).
+
+The path bench drives the amplifiers' bitlines at the full-wordline slew from the wordline's 50% point, so its sense delay is taken at a split a little larger than the model's. The error against the extracted column, ``access_error_pct``, is the model_agreement row, and must be at most 15% at every corner under two mismatch samples.
+
+MODEL_TABLE
+
+The table gives, at each corner, the sample with the larger error (``python3 doc/results.py --model`` on the model bench's run folders of that run). The model reads low at every corner. Set beside a probed run of the access bench at tt, each term is a little short: the replica and ``sae`` terms together by about 18 ps, because the trip inverter's own delay is not a term of the model, the sense delay by about 17 ps, because the path bench's amplifiers decide at a slightly larger split, and the wordline by about 8 ps. The read-error probability is far below any count of reads over the product's life, because the least split is about 20 times the offset sigma.
+
+.. figure:: img/access_supply_temperature.png
+
+   Access time at tt against supply and temperature, the model (lines) beside the extracted column (circles), from ``python3 doc/access_plot.py``, two mismatch samples a point.
+
+The offset bench is also a bench of its own in the sign-off configuration, with the project rows sense_offset_sigma (at most 20 mV, so that the specification's 90 mV floor on the split covers the 5 mV mean bound and four sigma) and sense_offset_mean (within 5 mV) at tt and ff_hot, the corner with the widest offset in the sizing runs. The model bench gives both figures at every corner. A planted fault draws and netlists the input pair at minimum length, and sense_offset_sigma catches it.
+
+Power sequencer
+---------------
+
+The sequencer is checked at three levels:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What it runs
+     - Result
+   * - sequencer_bench
+     - cocotb on Icarus (verif/sequencer_bench.py) against the reference walk in model/sequencer.py, cycle by cycle: ``sleep`` turned at every step of entry and wake-up, one-edge pulses, ``rst_n`` asserted at every step and released on, just after and just before an edge, an access offered at every edge, and 600 random steps. It runs on the RTL with dwells of (1, 1), (3, 2) and (2, 5) cycles and on the synthesised netlist.
+     - SEQUENCER_BENCH
+   * - sequencer_reset
+     - the synthesised netlist in Icarus from an all-unknown start, every output checked for X or Z with ``rst_n`` low, with ``clk`` stopped and running and ``sleep`` unknown, 0 and 1, then through the sequences after release
+     - SEQUENCER_RESET
+   * - sequencer_setup_slack, sequencer_hold_slack, sequencer_route
+     - the kit's stock OpenROAD flow on sky130hd (``python3 -m flow.run``), repaired at ss_n40C_1v60 and ff_100C_1v95, then timed after routing in OpenSTA one corner at a time with a 5% derate
+     - SEQUENCER_FLOW
+
+The flow builds its clock tree on the sequencer's own clock only, so ``clk`` reaches both clock gates directly, and the kit cells named in the RTL (clock gates and output buffers) are kept as they are. ``hdr_large_n`` is driven by a buf_1 on purpose, to hold the in-rush current, and its 1.5 pF load is far outside that cell's Liberty tables (29 ns delay at ss_n40C_1v60 by extrapolation). The large header turns on at wake-up edge 2 and the first access comes at edge 4, so that output has a two-cycle setup path, and the transistor-level wake-up bench judges the real edge. ``pclk`` leaves as a forwarded clock, with no data of the sequencer timed against it.
 
 Crossings
 ---------

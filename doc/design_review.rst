@@ -35,13 +35,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - DR-5
      - Model agreement at ss_cold against ff_hot when only offset, slew and leakage were per-corner inputs.
      - high
-     - Every term of the access formula is measured by block benches at the running corner.
-     - model_agreement (the model is not built yet and stands on the pending list)
+     - Every term of the access formula is measured by block benches at the running corner, inside the model's own command bench: cell current against wordline level, bitline and replica-bitline capacitance and trip level (array bench), clock to wordline, trip to ``sae``, sense amplifier and output (path bench).
+     - model_agreement at every corner; unit tests of each equation (tests/test_model.py)
    * - DR-6
      - The model bench without mismatch measured an offset sigma of zero.
      - medium
-     - The model row takes two samples, and the offset comes from 32 separately instanced amplifiers.
-     - model_agreement (pending); the sizing tool's offset figure already uses 32 instances
+     - The model row takes two samples, and the offset comes from 32 separately instanced amplifiers in one run. The model fails when the sigma is not above zero.
+     - model_agreement (2 samples, every corner); project rows sense_offset_sigma and sense_offset_mean on the same 32-amplifier bench (tt and ff_hot); a unit test of the sigma check
    * - DR-7
      - The kit's sf section is fast NMOS and slow PMOS against its label (fs the reverse), so sizing the write at sf_cold and the SNM at fs_hot sizes both at their mildest corners.
      - high
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The SR latch loaded ``out_l`` and ``out_r`` unequally, so the offset mean followed the previous data (19 mV at ff_hot).
      - medium
      - An equal inverter on each latch output drives a NOR-pair SR latch. The sizing tool holds the offset mean within 5 mV at every corner, from a start with ``q`` low.
-     - sizing tool's offset figure; column_read and column_margin rows (signoff/column.toml)
+     - sizing tool's offset figure; project row sense_offset_mean (within 5 mV at tt and ff_hot; the model bench prints the mean at every corner); column_read and column_margin rows (signoff/column.toml)
    * - R3-3
      - The 80 um small header charged ``vddp`` with a 5.9 mA peak at ff_hot.
      - medium
@@ -110,13 +110,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R3-7
      - ``rst_n`` is released straight into the sequencer's flip-flops.
      - low
-     - Not fixed yet: the synchroniser comes with the sequencer's own bench.
-     - on signoff/pending (sequencer rows)
+     - ``rst_n`` clears two flip-flops on the sequencer's own clock, and their output resets the state. Release may come at any time.
+     - sequencer_bench (``rst_n`` asserted at every step and released on, just after and just before an edge) and sequencer_reset
    * - R3-8
      - Repeated structures were written out flat.
      - low
-     - The replica's 16 cells are instances of replica_cell. The control block's latches and the decoder's rows are not yet.
-     - netlist tests; the rest on signoff/pending with the sequencer work
+     - The replica's 16 cells are instances of replica_cell, and its wordline driver of decoder_row. The control block's 22 input latches are instances of input_latch (with data_buffer on the 16 data inputs), the decoder's 16 rows of decoder_row, and the output stage's 16 bits of output_bit. A flattened comparison of devices and connections before and after found them equal.
+     - netlist tests (tests/test_netlists.py)
    * - R3-9
      - CI took 63 minutes and 235 CPU-minutes on an idle machine, and failed on a busy one when the access bench passed its time-out.
      - high

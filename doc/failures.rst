@@ -83,6 +83,18 @@ Attempt 3: a lighter ``sae`` driver
 What would close it
    The precharge of written bitlines and the sense amplifiers' own switching are most of the power. A write scheme that does not pull a bitline fully to ground, or a sense amplifier whose internal nodes do not all swing on every read, would be needed; neither is a sizing move.
 
+Behavioural model and sequencer
+-------------------------------
+
+A split from a wordline that switched at once
+   The model's first split equation, I_cell (t_replica + t_sae) / C_bl with the full-wordline cell current from the replica wordline's 50% point, gave 645 mV at tt against 342 to 384 mV on the extracted column (model bench, 2 samples). With 16 replica cells the replica bitline trips about 50 ps after its wordline crosses 50%, while the wordlines are still rising, so most of the time counted at full current was spent on the ramp. The model now takes each wordline as a ramp through its measured 10% and 90% points and the cell current against wordline level from the array bench, and integrates the charge. The split came to 364 to 370 mV at tt, and the replica delay to 38 ps against 50 ps in the path bench.
+
+Sense-amplifier states that the operating point did not keep
+   The model's path bench first set each amplifier's previous output with ``.nodeset``. Some bits kept their final value from the start and gave no edge to time, with the transient operating point and without it. The bench now makes two reads, the first of the other value, and times the second.
+
+Clock-tree buffers ahead of the periphery clock gate
+   In the sequencer's first OpenROAD run the tree builder balanced ``clk`` with buffers ahead of the periphery clock gate, so ``pclk`` left late and hold repair failed. The tree is now built on the sequencer's own clock alone, and ``clk`` reaches both clock gates directly. The named kit cells are kept from resizing, except that the tree builder, which cannot rewire them, is given them for its own step.
+
 Benches and simulation cost
 ---------------------------
 
@@ -93,7 +105,7 @@ A kit cell opened in place of our own
    Magic's search path holds the kit's own cells named ``write_driver`` and ``sense_amp``. A layout script that loaded ``write_driver`` by name drew onto the kit's cell and saved it back into the kit. Every layout script now creates its cell in memory before loading it, and the column reads its blocks from their GDS.
 
 Kit device expansion dominates the macro runs
-   Each kit MOS instance of the combined library expands a subcircuit of about 5,300 lines with its own binned models, which costs about 1 MB and grows faster than linearly in time (500 devices parsed in 12.5 s, 2,000 in 112 s). The first macro run at tt (about 4,200 devices with the bench's flip-flops) took 1,439 s and 3.1 GB, of which about 6 minutes was parsing. The macro-level benches now use ngspice's device bypass (a third off the transient on an idle array), a coarser maximum step where only function is judged, and the reader flip-flop's D pin (1.68 fF) in place of the whole cell except in the access bench. ``signoff run`` is given as many jobs as memory allows, at 5 GB a job.
+   Each kit MOS instance of the combined library expands a subcircuit of about 5,300 lines with its own binned models, which costs about 1 MB and grows faster than linearly in time (500 devices parsed in 12.5 s, 2,000 in 112 s). The first macro run at tt (about 4,200 devices with the bench's flip-flops) took 1,439 s and 3.1 GB, of which about 6 minutes was parsing. The macro-level benches now use ngspice's device bypass (a third off the transient on an idle array), a coarser maximum step where only function is judged, and the reader flip-flop's D pin (1.68 fF) in place of the whole cell. ``signoff run`` is given as many jobs as memory allows, at 5 GB a job. With the model's ten runs of the access deck added, the run went past CI's budget, so only the store-and-return bench, which carries the input latches' hold time, still drives its inputs from 22 flip-flops. The access deck drives them from sources and takes the reader's D pin too (38 s of CPU at tt instead of about 75 s; access time 1.545 ns against 1.543 ns, split 389 mV against 384 mV), and the wake-up, retention and power benches keep a flip-flop on ``sleep`` alone, because its edge just after ``clk`` starts the wake-up time.
 
 Thresholds taken as vectors
    The first access deck took its 50% level as ``v(vdd)/2``, which is a vector over the whole transient, so every later ``set`` failed and the bit count printed as a table. Levels are now taken from the first point, ``v(vdd)[0]``.

@@ -43,6 +43,14 @@ VIEWS = {
     "column_area": "layout",
     "column_read": "extracted column",
     "column_margin": "extracted column",
+    "model_agreement": "model against the extracted critical column",
+    "sense_offset_sigma": "extracted sense amplifier",
+    "sense_offset_mean": "extracted sense amplifier",
+    "sequencer_bench": "RTL and synthesised netlist, Icarus",
+    "sequencer_reset": "synthesised netlist, Icarus",
+    "sequencer_setup_slack": "routed netlist, OpenSTA",
+    "sequencer_hold_slack": "routed netlist, OpenSTA",
+    "sequencer_route": "routed layout, OpenROAD",
 }
 
 STRETCH = re.compile(r"^stretch row (\w+), ([a-z]+)[^:]*: (-?[0-9.]+(?:e-?[0-9]+)?) (\S+) "
@@ -142,12 +150,50 @@ def crossings(folder):
     return "\n".join(lines)
 
 
+MODEL_CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+MODEL_FIGURES = ["access_model_ns", "access_extracted_ns", "access_error_pct", "split_model_mv",
+                 "split_extracted_mv", "offset_sigma_mv", "read_error_log10"]
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def model_figures(log):
+    values = {}
+    for line in pathlib.Path(log).read_text().splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            values[match[1]] = float(match[2])
+    missing = [name for name in MODEL_FIGURES if name not in values]
+    if missing:
+        raise SystemExit(f"results: {log} has no {', '.join(missing)}")
+    return values
+
+
+def model(folder):
+    """RST list-table of the model bench: each corner's sample with the larger error."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - Model, ns", "     - Extracted column, ns", "     - Error, %",
+             "     - Split, model, mV", "     - Split, extracted, mV", "     - Offset sigma, mV",
+             "     - log10 of bit-error probability"]
+    for corner in MODEL_CORNERS:
+        logs = sorted(pathlib.Path(folder).glob(f"{corner}_sample_*/command.log"))
+        if len(logs) < 2:
+            raise SystemExit(f"results: fewer than two samples of the model at {corner} in {folder}")
+        worst = max((model_figures(log) for log in logs), key=lambda values: values["access_error_pct"])
+        lines += [f"   * - {corner}"] + [f"     - {worst[name]:.3g}" if name != "read_error_log10"
+                                         else f"     - {worst[name]:.0f}" for name in MODEL_FIGURES]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default="build/signoff")
     parser.add_argument("--rst", action="store_true")
     parser.add_argument("--crossings", metavar="FOLDER")
+    parser.add_argument("--model", metavar="FOLDER", help="the model bench's run folders")
     args = parser.parse_args(argv)
+    if args.model:
+        print(model(args.model))
+        return
     if args.crossings:
         print(crossings(args.crossings))
         return

@@ -308,11 +308,11 @@ def sense_circuit(names, vdd):
     return lines
 
 
-def sense_control(names, vdd):
+def offset_search(names, settle=SENSE_SETTLE, step=SENSE_STEP):
     """Bisection on each amplifier's own input step, all amplifiers per
-    transient. out_l falls when bl is above blb by more than the offset."""
-    half = fmt(vdd / 2)
-    settle = f"{SENSE_SETTLE:g}"
+    transient. out_l falls when bl is above blb by more than the offset.
+    Leaves each amplifier's bounds in lo_NAME and hi_NAME, in volts."""
+    settle = f"{settle:g}"
     lines = []
     lines += [f"set lo_{name} = -{SENSE_RANGE}" for name in names]
     lines += [f"set hi_{name} = {SENSE_RANGE}" for name in names]
@@ -323,7 +323,7 @@ def sense_control(names, vdd):
                 f"set mid_{name} = $&mid",
                 f"alter vd_{name} dc = $mid_{name}",
             ]
-        lines += [f"tran {SENSE_STEP:g} {settle} 0 {SENSE_STEP:g}"]
+        lines += [f"tran {step:g} {settle} 0 {step:g}"]
         for name in names:
             final = "length(time) - 1"
             lines += [
@@ -334,6 +334,13 @@ def sense_control(names, vdd):
                 f"set hi_{name} = $&high",
             ]
         lines += ["destroy all"]
+    return lines
+
+
+def sense_control(names, vdd):
+    """Offset of each amplifier, then its decision time and the energies."""
+    half = fmt(vdd / 2)
+    lines = offset_search(names)
     for name in names:
         lines += [
             f"let offset = 500 * ($lo_{name} + $hi_{name})",

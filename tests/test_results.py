@@ -66,3 +66,38 @@ def test_crossings_table(tmp_path):
     text = results.crossings(tmp_path)
     assert "     - 157.3\n     - 912.0" in text
     assert "     - 80.8187 ns\n     - at most 120" in text
+
+
+def model_run(folder, name, error, sigma=12.0):
+    path = folder / name
+    path.mkdir(parents=True)
+    figures = {"access_model_ns": 1.5, "access_extracted_ns": 1.6, "access_error_pct": error,
+               "split_model_mv": 360.0, "split_extracted_mv": 350.0, "offset_sigma_mv": sigma,
+               "read_error_log10": -150.0}
+    (path / "command.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
+
+
+def test_model_table_takes_each_corners_larger_error(tmp_path):
+    for corner in results.MODEL_CORNERS:
+        model_run(tmp_path, f"{corner}_sample_1", 3.0, sigma=11.0)
+        model_run(tmp_path, f"{corner}_sample_2", 6.0, sigma=13.0)
+    model_run(tmp_path, "zz_sample_1", 99.0)
+    table = results.model(tmp_path)
+    assert "     - 6\n     - 360\n     - 350\n     - 13" in table
+    assert "99" not in table
+    # the larger error in the first sample too
+    (tmp_path / "tt_sample_1" / "command.log").write_text(
+        (tmp_path / "tt_sample_1" / "command.log").read_text().replace("= 3.0", "= 8.5"))
+    assert "     - 8.5\n" in results.model(tmp_path)
+
+
+def test_model_table_fails_on_a_missing_figure_or_sample(tmp_path):
+    for corner in results.MODEL_CORNERS:
+        model_run(tmp_path, f"{corner}_sample_1", 3.0)
+    with pytest.raises(SystemExit):
+        results.model(tmp_path)
+    for corner in results.MODEL_CORNERS:
+        model_run(tmp_path, f"{corner}_sample_2", 3.0)
+    (tmp_path / "fs_hot_sample_2" / "command.log").write_text("access_model_ns = 1.5\n")
+    with pytest.raises(SystemExit):
+        results.model(tmp_path)

@@ -2,7 +2,7 @@
 
 achroma-linestore is a 16-word by 16-bit 6T SRAM hard macro on SKY130 for a monochrome image-sensor chip. It holds the defect-pixel table that the readout pipeline reads on every row, so it must read within 5 ns from 1.62 V to 1.98 V and from -40 C to 125 C. Between frames it gates its periphery supply while the array keeps its data on the always-on supply.
 
-The circuits are SPICE subcircuits on the kit's nfet_01v8 and pfet_01v8, one block a file. The power sequencer is SystemVerilog, synthesised to sky130_fd_sc_hd and simulated on the kit's cell transistors inside the macro. Cell ratios, the sense amplifier's devices and the replica's length and trip point come from automatic characterization: figures measured in ngspice .control blocks at all five corners and at the crossings that limit the cell, a differential-evolution optimizer over the worst-corner figures, and a sweep of the replica on the extracted column (sizing/). One full column (16 cells, precharge, bitline hold, write driver and sense amplifier) is drawn with the kit's device generators in Magic, and every bench simulates its extracted netlist.
+The circuits are SPICE subcircuits on the kit's nfet_01v8 and pfet_01v8, one block a file. The power sequencer is SystemVerilog, synthesised to sky130_fd_sc_hd and simulated on the kit's cell transistors inside the macro. Cell ratios, the sense amplifier's devices and the replica's length and trip point come from automatic characterization: figures measured in ngspice .control blocks at all five corners and at the crossings that limit the cell, a differential-evolution optimizer over the worst-corner figures, and a sweep of the replica on the extracted column (sizing/). One full column (16 cells, precharge, bitline hold, write driver and sense amplifier) is drawn with the kit's device generators in Magic, and every bench simulates its extracted netlist. A Python model (model/) predicts access time and read-error probability from block benches run at each corner, and is held to the extracted column within 15%.
 
 ## Block diagram
 
@@ -44,7 +44,7 @@ The array, precharge, bitline hold, clamps, sequencer and isolation gates are on
 | `din[15:0]` | input | write data |
 | `dout[15:0]` | output | read data, held until the next read, 0 after wake-up and while isolated |
 | `sleep` | input | 1 requests power-down, synchronous to `clk` |
-| `rst_n` | input | sequencer reset, asserted asynchronously; the driver must release it synchronously to `clk` |
+| `rst_n` | input | sequencer reset, asserted asynchronously and released through a two-flop synchroniser, so it may rise at any time |
 | `ready` | output | 1 while accesses are accepted |
 | `vdd`, `vss` | supply | always-on supply 1.62 V to 1.98 V, ground |
 
@@ -95,21 +95,24 @@ Two commands:
 - `make` runs the main job, the store-and-return bench at the typical corner (`signoff sim signoff/linestore.toml macro --corner tt`).
 - `make check` builds the sequencer netlist and the layout, checks the generated benches, runs the tests and then `signoff run` on every configuration in signoff/.
 
-`make layout` draws the bitcell, precharge, bitline hold, write driver, sense amplifier and the column into build/layout with Magic. `make crossings` runs the benches where the specification's ranges cross outside the five corners; it is not part of CI.
+`make layout` draws the bitcell, precharge, bitline hold, write driver, sense amplifier and the column into build/layout with Magic. `make sequencer_bench` runs the sequencer's cocotb bench and reset test, and `make sequencer_flow` takes it through the OpenROAD flow. `make crossings` runs the benches where the specification's ranges cross outside the five corners, and `python3 doc/access_plot.py` runs the model over supply and temperature; neither is part of CI.
 
-The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on signoff/pending, with its reason.
+The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice, Yosys, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts (under `FLOW_HOME`, default /opt/orfs/flow), Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on signoff/pending, with its reason.
 
-Python packages (numpy, scipy, pytest, matplotlib, klayout) are installed from PyPI by .ci/run.
+Python packages (numpy, scipy, pytest, matplotlib, klayout and cocotb) are installed from PyPI by .ci/run.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block, and the top level (linestore.spice) |
+| cells/ | one SPICE subcircuit per block, repeated structures (input latch, decoder row, output bit, replica cell) as leaves of their own, and the top level (linestore.spice) |
 | layout/ | one Magic script per drawn block, and the one that assembles the column |
 | rtl/ | the sequencer, its synthesis script and the script that types out its SPICE netlist |
+| verif/ | the sequencer's cocotb bench, its reset test and the script that runs both for `signoff` |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints, hooks and the script that runs it and reads its reports |
+| model/ | the behavioural model: its equations, its block benches (model/decks) and its command bench, and the sequencer's reference walk |
 | benches/ | ngspice decks; the macro-level ones are typed out by benches/generate.py, the cell and column benches are written by hand |
 | sizing/ | the characterization and sizing tool, and the chosen sizes (chosen.json) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests; tests/cases holds inputs written here, tests/faults the planted faults |
-| doc/ | datasheet, budgets rebuilt from the device figures, design review, failures met during design, plots and their generators (doc/plots.py, doc/column_layout.py) |
+| doc/ | datasheet, budgets rebuilt from the device figures, design review, failures met during design, plots and their generators (doc/plots.py, doc/access_plot.py, doc/column_layout.py) |
