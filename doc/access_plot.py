@@ -77,12 +77,10 @@ def draw(found, label):
                   label=f"model, {temp:g} C")
         axes.plot([entry[0] for entry in every], [entry[4] for entry in every], "o", color=colour,
                   fillstyle="none", label=f"extracted column, {temp:g} C")
-    axes.axhline(5.0, color="0.3", linestyle="--", linewidth=1)
-    axes.text(SUPPLIES[0], 4.9, "limit 5.0 ns", va="top", fontsize=8, color="0.3")
     axes.set_xlabel("vdd, V")
     axes.set_ylabel("clk to last dout bit, ns")
-    axes.set_ylim(0, 5.5)
-    axes.set_title("Read access at tt against supply and temperature", fontsize=10)
+    axes.set_ylim(1.0, 2.2)
+    axes.set_title("Read access at tt against supply and temperature (limit 5.0 ns)", fontsize=10)
     axes.grid(True, alpha=0.4)
     axes.legend(fontsize=8, ncol=2)
     figure.text(0.99, 0.01, label, ha="right", va="bottom", fontsize=7, color="0.4")
@@ -98,13 +96,15 @@ def main():
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "plots" / "access_model",
                         help="signoff's output folder for the runs, inside the project")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--no-run", action="store_true", help="draw from the runs already in the folder")
     arguments = parser.parse_args()
     output = arguments.folder.resolve()
     if not output.is_relative_to(ROOT):
         sys.exit(f"access plot: {output} is outside {ROOT}")
     output.parent.mkdir(parents=True, exist_ok=True)
     try:
-        simulate(output, arguments.jobs)
+        if not arguments.no_run:
+            simulate(output, arguments.jobs)
         found = points(output)
         commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
                                 capture_output=True, text=True).stdout.strip() or "unknown commit"
