@@ -75,7 +75,7 @@ The budget of the plan assumed 18 nA a cell. With the chosen cell the sizing too
      - about 0.95 for the sequencer and headers (power_domain bench), almost all the two clock gates switching on ``clk``
    * - total
      - 8.8 against the 10 uA limit
-     - 1.010 measured on the whole macro (retention bench, ff_hot, signoff run of commit 92a4a75)
+     - 1.009 measured on the whole macro (retention bench, ff_hot, signoff run of commit cf26e73)
 
 The header and sequencer figures come from ``signoff sim signoff/linestore.toml power_domain --corner ff_hot``. That bench loads ``vddp`` with a stand-in for the periphery (20 pF and 10 mA access pulses) and gives 0.955 uA in power-down, of which 0.027 uA flows through the headers. The whole-macro figure also meets the 3 uA stretch. Note that ``vddp`` had fallen only to 0.79 V at the end of the bench's 5 us power-down and was still falling. As it falls, the current through the off headers rises toward its full-supply value, 27 nA, so the rest of the decay can add at most that much.
 

@@ -107,7 +107,7 @@ A read accepted at entry edge 1 still reaches ``dout`` before edge 2. A change o
 Characteristics
 ---------------
 
-Figures are from the ``signoff run`` of commit 92a4a75 (2026-12-26, inside .ci/run in a fresh clone; the rows are typed out by ``python3 doc/results.py --rst``) unless a line names another run. The column (cells, precharge, bitline hold, write driver and sense amplifier) is drawn, and every bench simulates its extracted netlist. The decoder, control, replica, output stage, header and sequencer are schematics with estimated wire loads, on transistors.
+Figures are from the ``signoff run`` of commit cf26e73 (2026-12-26, inside .ci/run in a fresh clone with an empty HOME; the rows are typed out by ``python3 doc/results.py --rst``) unless a line names another run. The column (cells, precharge, bitline hold, write driver and sense amplifier) is drawn, and every bench simulates its extracted netlist. The decoder, control, replica, output stage, header and sequencer are schematics with estimated wire loads, on transistors. Their repeated structures are leaf subcircuits written once: the input latch (22 in the control block, with a data buffer on each of the 16 data inputs), the decoder row (16 in the decoder and one in the replica), the output bit (16) and the replica cell (16), so a size changed in a leaf applies to every instance.
 
 .. list-table::
    :header-rows: 1
@@ -129,12 +129,12 @@ Figures are from the ``signoff run`` of commit 92a4a75 (2026-12-26, inside .ci/r
      - extracted column, other blocks schematic
    * - read_access
      - at most 5
-     - 2.36502 ns
+     - 2.37036 ns
      - ss_cold
      - extracted critical column, 15 columns as loads, periphery schematic
    * - sensing_signal
      - at least 90
-     - 288.154 mV
+     - 288.778 mV
      - fs_hot
      - extracted critical column, 15 columns as loads, periphery schematic
    * - read_snm
@@ -144,7 +144,7 @@ Figures are from the ``signoff run`` of commit 92a4a75 (2026-12-26, inside .ci/r
      - extracted cell
    * - retention_current
      - at most 10
-     - 1.00956 uA
+     - 1.0088 uA
      - ff_hot
      - extracted column, other blocks schematic
    * - retention_readback
@@ -154,44 +154,44 @@ Figures are from the ``signoff run`` of commit 92a4a75 (2026-12-26, inside .ci/r
      - extracted column, other blocks schematic
    * - wake_up
      - at most 120
-     - 81.8146 ns
+     - 81.8167 ns
      - ss_cold
      - extracted column, other blocks schematic
    * - power
      - at most 400
-     - 292.192 uW
+     - 291.97 uW
      - tt
      - extracted column, other blocks schematic
    * - model_agreement
-     - 
-     - fail
-     - 
-     - 
+     - at most 15
+     - 6.81284 %
+     - fs_hot
+     - model against the extracted critical column
    * - sequencer_bench
-     - 
-     - fail
-     - 
-     - 
+     - at most 0
+     - 0 checks
+     - tt
+     - RTL and synthesised netlist, Icarus
    * - sequencer_reset
-     - 
-     - fail
-     - 
-     - 
+     - at most 0
+     - 0 outputs
+     - tt
+     - synthesised netlist, Icarus
    * - sequencer_setup_slack
-     - 
-     - fail
-     - 
-     - 
+     - at least 0
+     - 8.2443 ns
+     - tt
+     - routed netlist, OpenSTA
    * - sequencer_hold_slack
-     - 
-     - fail
-     - 
-     - 
+     - at least 0
+     - 0.1705 ns
+     - tt
+     - routed netlist, OpenSTA
    * - sequencer_route
-     - 
-     - fail
-     - 
-     - 
+     - at most 0
+     - 0 violations
+     - tt
+     - routed layout, OpenROAD
    * - write_margin
      - at least 150
      - 556.975 mV
@@ -214,22 +214,32 @@ Figures are from the ``signoff run`` of commit 92a4a75 (2026-12-26, inside .ci/r
      - extracted cell
    * - wake_inrush
      - at most 2
-     - 1.5137 mA
+     - 1.41947 mA
      - ff_hot
      - extracted column, other blocks schematic
    * - power_budget
      - at most 250
-     - 292.192 uW
+     - 291.97 uW
      - tt
      - extracted column, other blocks schematic
+   * - sense_offset_sigma
+     - at most 20
+     - 16.7207 mV
+     - ff_hot
+     - extracted sense amplifier
+   * - sense_offset_mean
+     - at least -5, at most 5
+     - 1.34277 mV
+     - tt
+     - extracted sense amplifier
    * - read_access_stretch
      - at most 3.5
-     - 2.36502 ns
+     - 2.37036 ns
      - ss_cold
      - extracted critical column, 15 columns as loads, periphery schematic
    * - retention_current_stretch
      - at most 3
-     - 1.00956 uA
+     - 1.0088 uA
      - ff_hot
      - extracted column, other blocks schematic
    * - column_area
@@ -290,9 +300,99 @@ The model then computes, for the last bit of a read of a word whose every bit to
 
 The path bench drives the amplifiers' bitlines at the full-wordline slew from the wordline's 50% point, so its sense delay is taken at a split a little larger than the model's. The error against the extracted column, ``access_error_pct``, is the model_agreement row, and must be at most 15% at every corner under two mismatch samples.
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
 
-The table gives, at each corner, the sample with the larger error (``python3 doc/results.py --model`` on the model bench's run folders of that run). The model reads low at every corner. Set beside a probed run of the access bench at tt, each term is a little short: the replica and ``sae`` terms together by about 18 ps, because the trip inverter's own delay is not a term of the model, the sense delay by about 17 ps, because the path bench's amplifiers decide at a slightly larger split, and the wordline by about 8 ps. The read-error probability is far below any count of reads over the product's life, because the least split is about 20 times the offset sigma.
+   * - Corner, sample
+     - Model, ns
+     - Extracted column, ns
+     - Error, %
+     - Split, model, mV
+     - Split, extracted, mV
+     - Offset sigma, mV
+     - log10 of bit-error probability
+   * - tt, 1
+     - 1.5
+     - 1.58
+     - 5.06
+     - 369
+     - 389
+     - 12.1
+     - -202
+   * - tt, 2
+     - 1.49
+     - 1.6
+     - 6.33
+     - 364
+     - 404
+     - 14.2
+     - -144
+   * - ss_cold, 1
+     - 2.29
+     - 2.42
+     - 5.17
+     - 379
+     - 383
+     - 10.7
+     - -273
+   * - ss_cold, 2
+     - 2.27
+     - 2.41
+     - 6.15
+     - 366
+     - 408
+     - 13.1
+     - -171
+   * - ff_hot, 1
+     - 1.18
+     - 1.26
+     - 6.2
+     - 364
+     - 407
+     - 13.2
+     - -165
+   * - ff_hot, 2
+     - 1.18
+     - 1.25
+     - 5.77
+     - 360
+     - 397
+     - 16.7
+     - -102
+   * - sf_cold, 1
+     - 2.03
+     - 2.1
+     - 3.07
+     - 414
+     - 446
+     - 11.8
+     - -266
+   * - sf_cold, 2
+     - 2
+     - 2.13
+     - 5.93
+     - 392
+     - 486
+     - 14.5
+     - -160
+   * - fs_hot, 1
+     - 1.87
+     - 2.01
+     - 6.81
+     - 270
+     - 290
+     - 11.2
+     - -127
+   * - fs_hot, 2
+     - 1.88
+     - 2
+     - 6.2
+     - 266
+     - 289
+     - 13.3
+     - -88
+
+The table gives both mismatch samples at every corner, from the ``signoff run`` of commit cf26e73 inside .ci/run (``python3 doc/results.py --model`` on the model bench's run folders). The model reads 3 to 7% low at every corner. At tt (sample 2 of that run) its terms are 541 ps from ``clk`` to the replica wordline, 40 ps of replica delay (the path bench's own replica took 51 ps, and the trip inverter's delay is not a term of the model), 230 ps from the trip to ``sae``, 421 ps of sense delay and 263 ps of output delay, 1.495 ns in all against 1.596 ns on the extracted column. The model's split is also low, by 1 to 19%, so its error probabilities lean to the safe side. The predicted bit-error probability is largest at fs_hot (sample 2), about 1e-88 a bit, far below any count of reads over the product's life, because the least split there is about 20 times the offset sigma.
 
 .. figure:: img/access_supply_temperature.png
 
@@ -303,7 +403,7 @@ The offset bench is also a bench of its own in the sign-off configuration, with 
 Power sequencer
 ---------------
 
-The sequencer is checked at three levels:
+The sequencer is checked at three levels. The results are from the ``signoff run`` of commit cf26e73 inside .ci/run.
 
 .. list-table::
    :header-rows: 1
@@ -313,13 +413,13 @@ The sequencer is checked at three levels:
      - Result
    * - sequencer_bench
      - cocotb on Icarus (verif/sequencer_bench.py) against the reference walk in model/sequencer.py, cycle by cycle: ``sleep`` turned at every step of entry and wake-up, one-edge pulses, ``rst_n`` asserted at every step and released on, just after and just before an edge, an access offered at every edge, and 600 random steps. It runs on the RTL with dwells of (1, 1), (3, 2) and (2, 5) cycles and on the synthesised netlist.
-     - SEQUENCER_BENCH
+     - 209,729 checks over the four runs (47,039 on the netlist), 0 failed
    * - sequencer_reset
      - the synthesised netlist in Icarus from an all-unknown start, every output checked for X or Z with ``rst_n`` low, with ``clk`` stopped and running and ``sleep`` unknown, 0 and 1, then through the sequences after release
-     - SEQUENCER_RESET
+     - 1,168 output samples, 0 unknown
    * - sequencer_setup_slack, sequencer_hold_slack, sequencer_route
      - the kit's stock OpenROAD flow on sky130hd (``python3 -m flow.run``), repaired at ss_n40C_1v60 and ff_100C_1v95, then timed after routing in OpenSTA one corner at a time with a 5% derate
-     - SEQUENCER_FLOW
+     - worst setup slack 8.244 ns, worst hold slack 0.171 ns, 0 routing violations
 
 The flow builds its clock tree on the sequencer's own clock only, so ``clk`` reaches both clock gates directly, and the kit cells named in the RTL (clock gates and output buffers) are kept as they are. ``hdr_large_n`` is driven by a buf_1 on purpose, to hold the in-rush current, and its 1.5 pF load is far outside that cell's Liberty tables (29 ns delay at ss_n40C_1v60 by extrapolation). The large header turns on at wake-up edge 2 and the first access comes at edge 4, so that output has a two-cycle setup path, and the transistor-level wake-up bench judges the real edge. ``pclk`` leaves as a forwarded clock, with no data of the sequencer timed against it.
 
@@ -497,11 +597,13 @@ Known limits
 - In the retention bench a bench transistor pulls ``vddp`` to ground after entry, and the current is averaged while ``vddp`` recovers from there. Left to leakage, ``vddp`` takes many microseconds to settle, and the off headers pass the most current when it is lowest.
 - The rows store_return, wake_up, power and retention simulate the drawn column but schematics for the other blocks.
 - Power at tt is 292 uW, within the 400 uW limit but above the project's own 250 uW budget (see Power).
+- The model reads low against the extracted column, by 3 to 7% at the five corners and by 1 to 8% over supply and temperature at tt (see Behavioural model).
+- The sequencer's ``hdr_large_n`` driver, a buf_1 into the large header's 1.5 pF gate, lies beyond its Liberty tables, so the flow's timing of that output is an extrapolation. The transistor-level wake-up bench times the real edge.
 
 Curves
 ------
 
-The curves are drawn by ``python3 doc/plots.py --folder build/run_plots``, which runs the simulations it plots.
+The curves are drawn by ``python3 doc/plots.py --folder build/run_plots``, which runs the simulations it plots. The access time against supply and temperature is drawn by ``python3 doc/access_plot.py`` (see Behavioural model).
 
 .. figure:: img/butterfly.png
 

@@ -105,7 +105,7 @@ A kit cell opened in place of our own
    Magic's search path holds the kit's own cells named ``write_driver`` and ``sense_amp``. A layout script that loaded ``write_driver`` by name drew onto the kit's cell and saved it back into the kit. Every layout script now creates its cell in memory before loading it, and the column reads its blocks from their GDS.
 
 Kit device expansion dominates the macro runs
-   Each kit MOS instance of the combined library expands a subcircuit of about 5,300 lines with its own binned models, which costs about 1 MB and grows faster than linearly in time (500 devices parsed in 12.5 s, 2,000 in 112 s). The first macro run at tt (about 4,200 devices with the bench's flip-flops) took 1,439 s and 3.1 GB, of which about 6 minutes was parsing. The macro-level benches now use ngspice's device bypass (a third off the transient on an idle array), a coarser maximum step where only function is judged, and the reader flip-flop's D pin (1.68 fF) in place of the whole cell. ``signoff run`` is given as many jobs as memory allows, at 5 GB a job. With the model's ten runs of the access deck added, the run went past CI's budget, so only the store-and-return bench, which carries the input latches' hold time, still drives its inputs from 22 flip-flops. The access deck drives them from sources and takes the reader's D pin too (38 s of CPU at tt instead of about 75 s; access time 1.545 ns against 1.543 ns, split 389 mV against 384 mV), and the wake-up, retention and power benches keep a flip-flop on ``sleep`` alone, because its edge just after ``clk`` starts the wake-up time.
+   Each kit MOS instance of the combined library expands a subcircuit of about 5,300 lines with its own binned models, which costs about 1 MB and grows faster than linearly in time (500 devices parsed in 12.5 s, 2,000 in 112 s). The first macro run at tt (about 4,200 devices with the bench's flip-flops) took 1,439 s and 3.1 GB, of which about 6 minutes was parsing. The macro-level benches now use ngspice's device bypass (a third off the transient on an idle array), a coarser maximum step where only function is judged, and the reader flip-flop's D pin (1.68 fF) in place of the whole cell. ``signoff run`` is given as many jobs as memory allows, at 5 GB a job. With the model's ten runs added, the whole run was estimated from single runs at about 118 CPU-minutes, past the 110 allowed, so only the store-and-return bench, which carries the input latches' hold time, still drives its inputs from 22 flip-flops. The access deck drives them from sources and takes the reader's D pin too (38 s of CPU at tt instead of about 75 s; access time 1.545 ns against 1.543 ns, split 389 mV against 384 mV), and the wake-up, retention and power benches keep a flip-flop on ``sleep`` alone, because its edge just after ``clk`` starts the wake-up time (with ``sleep`` from a source, changing mid-cycle, the wake-up read 71.4 ns at tt instead of 81.2 ns). The CI run of commit cf26e73 then took 104.3 CPU-minutes.
 
 Thresholds taken as vectors
    The first access deck took its 50% level as ``v(vdd)/2``, which is a vector over the whole transient, so every later ``set`` failed and the bit count printed as a table. Levels are now taken from the first point, ``v(vdd)[0]``.

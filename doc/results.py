@@ -169,18 +169,21 @@ def model_figures(log):
 
 
 def model(folder):
-    """RST list-table of the model bench: each corner's sample with the larger error."""
+    """RST list-table of the model bench, a row for each corner and sample."""
     lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Corner", "     - Model, ns", "     - Extracted column, ns", "     - Error, %",
+             "   * - Corner, sample", "     - Model, ns", "     - Extracted column, ns", "     - Error, %",
              "     - Split, model, mV", "     - Split, extracted, mV", "     - Offset sigma, mV",
              "     - log10 of bit-error probability"]
     for corner in MODEL_CORNERS:
         logs = sorted(pathlib.Path(folder).glob(f"{corner}_sample_*/command.log"))
         if len(logs) < 2:
             raise SystemExit(f"results: fewer than two samples of the model at {corner} in {folder}")
-        worst = max((model_figures(log) for log in logs), key=lambda values: values["access_error_pct"])
-        lines += [f"   * - {corner}"] + [f"     - {worst[name]:.3g}" if name != "read_error_log10"
-                                         else f"     - {worst[name]:.0f}" for name in MODEL_FIGURES]
+        for log in logs:
+            values = model_figures(log)
+            sample = log.parent.name.rsplit("_", 1)[1]
+            lines += [f"   * - {corner}, {sample}"] + [
+                f"     - {values[name]:.3g}" if name != "read_error_log10" else f"     - {values[name]:.0f}"
+                for name in MODEL_FIGURES]
     return "\n".join(lines)
 
 

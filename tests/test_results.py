@@ -77,18 +77,16 @@ def model_run(folder, name, error, sigma=12.0):
     (path / "command.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
 
 
-def test_model_table_takes_each_corners_larger_error(tmp_path):
+def test_model_table_has_a_row_for_each_corner_and_sample(tmp_path):
     for corner in results.MODEL_CORNERS:
         model_run(tmp_path, f"{corner}_sample_1", 3.0, sigma=11.0)
         model_run(tmp_path, f"{corner}_sample_2", 6.0, sigma=13.0)
     model_run(tmp_path, "zz_sample_1", 99.0)
     table = results.model(tmp_path)
-    assert "     - 6\n     - 360\n     - 350\n     - 13" in table
+    assert "   * - fs_hot, 2\n     - 1.5\n     - 1.6\n     - 6\n     - 360\n     - 350\n     - 13\n     - -150" in table
+    assert "   * - tt, 1\n     - 1.5\n     - 1.6\n     - 3\n" in table
+    assert table.count("   * - ") == 1 + 2 * len(results.MODEL_CORNERS)
     assert "99" not in table
-    # the larger error in the first sample too
-    (tmp_path / "tt_sample_1" / "command.log").write_text(
-        (tmp_path / "tt_sample_1" / "command.log").read_text().replace("= 3.0", "= 8.5"))
-    assert "     - 8.5\n" in results.model(tmp_path)
 
 
 def test_model_table_fails_on_a_missing_figure_or_sample(tmp_path):

@@ -50,43 +50,46 @@ The array, precharge, bitline hold, clamps, sequencer and isolation gates are on
 
 ## Results
 
-Figures from the `signoff run` of every configuration in signoff/ at commit 92a4a75, inside .ci/run in a fresh clone with an empty HOME on this machine (2026-12-26). The table is typed out by `python3 doc/results.py --folder build/signoff` from that run's reports. bitcell and column end SIGNOFF PASS; linestore ends SIGNOFF OPEN, every open item on signoff/pending. The column is drawn and every bench simulates its extraction; the other blocks are schematics with estimated wire loads, on transistors.
+Figures from the `signoff run` of every configuration in signoff/ at commit cf26e73, inside .ci/run in a fresh clone with an empty HOME on this machine (2026-12-26). The table is typed out by `python3 doc/results.py --folder build/signoff` from that run's reports. bitcell and column end SIGNOFF PASS; linestore ends SIGNOFF OPEN, with its one open item, the project's power budget, on signoff/pending. The column is drawn and every bench simulates its extraction; the other blocks are schematics with estimated wire loads, on transistors.
 
 | Row | Configuration | Limit | Worst | Corner | View | Status |
 |---|---|---|---|---|---|---|
 | store_return_typical | linestore | at most 0 | 0 bits | tt | extracted column, other blocks schematic | pass |
 | store_return | linestore | at most 0 | 0 bits | tt | extracted column, other blocks schematic | pass |
-| read_access | linestore | at most 5 | 2.36502 ns | ss_cold | extracted critical column, 15 columns as loads, periphery schematic | pass |
-| sensing_signal | linestore | at least 90 | 288.154 mV | fs_hot | extracted critical column, 15 columns as loads, periphery schematic | pass |
+| read_access | linestore | at most 5 | 2.37036 ns | ss_cold | extracted critical column, 15 columns as loads, periphery schematic | pass |
+| sensing_signal | linestore | at least 90 | 288.778 mV | fs_hot | extracted critical column, 15 columns as loads, periphery schematic | pass |
 | read_snm | linestore | at least 100 | 193.271 mV | ff_hot | extracted cell | pass |
-| retention_current | linestore | at most 10 | 1.00956 uA | ff_hot | extracted column, other blocks schematic | pass |
+| retention_current | linestore | at most 10 | 1.0088 uA | ff_hot | extracted column, other blocks schematic | pass |
 | retention_readback | linestore | at most 0 | 0 bits | ff_hot | extracted column, other blocks schematic | pass |
-| wake_up | linestore | at most 120 | 81.8146 ns | ss_cold | extracted column, other blocks schematic | pass |
-| power | linestore | at most 400 | 292.192 uW | tt | extracted column, other blocks schematic | pass |
-| model_agreement | linestore |  |  |  |  | fail |
-| sequencer_bench | linestore |  |  |  |  | fail |
-| sequencer_reset | linestore |  |  |  |  | fail |
-| sequencer_setup_slack | linestore |  |  |  |  | fail |
-| sequencer_hold_slack | linestore |  |  |  |  | fail |
-| sequencer_route | linestore |  |  |  |  | fail |
+| wake_up | linestore | at most 120 | 81.8167 ns | ss_cold | extracted column, other blocks schematic | pass |
+| power | linestore | at most 400 | 291.97 uW | tt | extracted column, other blocks schematic | pass |
+| model_agreement | linestore | at most 15 | 6.81284 % | fs_hot | model against the extracted critical column | pass |
+| sequencer_bench | linestore | at most 0 | 0 checks | tt | RTL and synthesised netlist, Icarus | pass |
+| sequencer_reset | linestore | at most 0 | 0 outputs | tt | synthesised netlist, Icarus | pass |
+| sequencer_setup_slack | linestore | at least 0 | 8.2443 ns | tt | routed netlist, OpenSTA | pass |
+| sequencer_hold_slack | linestore | at least 0 | 0.1705 ns | tt | routed netlist, OpenSTA | pass |
+| sequencer_route | linestore | at most 0 | 0 violations | tt | routed layout, OpenROAD | pass |
 | write_margin | linestore | at least 150 | 556.975 mV | fs_hot | extracted cell | pass |
 | write_margin_fs_cold | linestore | at least 150 | 562.025 mV | fs_hot | extracted cell | pass |
 | read_snm_sf_hot | linestore | at least 100 | 160.944 mV | sf_cold | extracted cell | pass |
 | read_snm_sf_hot_1v98 | linestore | at least 100 | 157.276 mV | sf_cold | extracted cell | pass |
-| wake_inrush | linestore | at most 2 | 1.5137 mA | ff_hot | extracted column, other blocks schematic | pass |
-| power_budget | linestore | at most 250 | 292.192 uW | tt | extracted column, other blocks schematic | fail |
-| read_access_stretch | linestore | at most 3.5 | 2.36502 ns | ss_cold | extracted critical column, 15 columns as loads, periphery schematic | stretch, met |
-| retention_current_stretch | linestore | at most 3 | 1.00956 uA | ff_hot | extracted column, other blocks schematic | stretch, met |
+| wake_inrush | linestore | at most 2 | 1.41947 mA | ff_hot | extracted column, other blocks schematic | pass |
+| power_budget | linestore | at most 250 | 291.97 uW | tt | extracted column, other blocks schematic | fail |
+| sense_offset_sigma | linestore | at most 20 | 16.7207 mV | ff_hot | extracted sense amplifier | pass |
+| sense_offset_mean | linestore | at least -5, at most 5 | 1.34277 mV | tt | extracted sense amplifier | pass |
+| read_access_stretch | linestore | at most 3.5 | 2.37036 ns | ss_cold | extracted critical column, 15 columns as loads, periphery schematic | stretch, met |
+| retention_current_stretch | linestore | at most 3 | 1.0088 uA | ff_hot | extracted column, other blocks schematic | stretch, met |
 | column_area | linestore | no limit | 471.24 um2 |  | layout | stretch, measured |
 | read_snm | bitcell | at least 100 | 193.271 mV | ff_hot | extracted cell | pass |
 | column_read | column | at most 0 | 0 bits | tt | extracted column | pass |
 | column_margin | column | at least 0 | 321.576 mV | fs_hot | extracted column | pass |
 
-Read access at each corner (access bench, same run): tt 1.54 ns, ss_cold 2.37, ff_hot 1.22, sf_cold 2.06, fs_hot 1.96; the split at `sae` is 288 to 439 mV. Wake-up takes 80.9 to 81.8 ns at the five corners. The crossings of the specification's ranges outside the five corners (`make crossings`) are in the datasheet; all met.
+
+Read access at each corner (access bench, same run): tt 1.54 ns, ss_cold 2.37, ff_hot 1.22, sf_cold 2.06, fs_hot 1.95; the split at `sae` is 289 to 436 mV. Wake-up takes 80.9 to 81.8 ns at the five corners. The model reads 3.1 to 6.8% low against the extracted column over the two mismatch samples of every corner, and within 8% over supply and temperature at tt; its largest predicted bit-error probability is about 1e-88, at fs_hot (datasheet, Behavioural model). The crossings of the specification's ranges outside the five corners (`make crossings`) are in the datasheet; all met.
 
 The power row is 292 uW at tt against the specification's 400 uW. The project's own budget of 250 uW is not met after three attempts, recorded in doc/failures.rst, and stays on signoff/pending.
 
-CI time: the whole of .ci/run took 1,417 s (23.6 minutes) on this machine's 8 cores and 89.6 CPU-minutes (`/usr/bin/time`), about 45 minutes on two cores. The slowest bench was the store-and-return deck at sf_cold, about 11 minutes (from its run folder's file times), against its 60-minute time-out; the retention deck at ff_hot took about 9 minutes, also against 60. Every other bench took under 4 minutes.
+CI time: the whole of .ci/run took 1,632 s (27.2 minutes) on this machine's 8 cores and 104.3 CPU-minutes (`/usr/bin/time`), about 55 minutes on two cores. The slowest bench was the store-and-return deck at sf_cold, about 11 minutes (from its run folder's file times), against its 60-minute time-out; the retention deck at ff_hot took about 7.5 minutes, also against 60, and each run of the model bench under 2 minutes against 20. By bench, from the same file times: macro 45 minutes over five corners, model 17 over ten runs, wakeup 12, column 7.4, retention 7.4, access 3.2, power 2.8, snm 3.0, sequencer flow 1.1.
 
 ## Using it
 
