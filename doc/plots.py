@@ -391,7 +391,9 @@ def main():
                    "read_cycle.png", label + ", signoff sim readwave tt",
                    events=[(clock_ns, f"clk edge {READ_EDGE}")])
 
-        sleep_edge_ns = 1e9 * first_crossing(wake_time, wake_values[1], HALF_SUPPLY, False)
+        # the bench's sleep flip-flop may power up high and fall at the first edge
+        sleep_rise = first_crossing(wake_time, wake_values[1], HALF_SUPPLY, True)
+        sleep_edge_ns = 1e9 * first_crossing(wake_time, wake_values[1], HALF_SUPPLY, False, after=sleep_rise)
         draw_waves(plt, wake_time, wake_values, WAKE_SIGNALS, (sleep_edge_ns - 40, wake_time[-1] * 1e9),
                    "Wake-up from power-down and first read of word 3, tt, 1.8 V, 27 C",
                    "wake_up.png", label + ", signoff sim wakewave tt",
