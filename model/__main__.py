@@ -8,7 +8,6 @@ from sizing.parse import SimulationError
 
 from . import equations as eq
 from .bench import ROOT, Benches
-from .offset_deck import AMPLIFIERS
 
 DRAW_CURRENT = 20e-6
 DRAW_TOP = 0.1
@@ -79,10 +78,9 @@ def run(environment):
         split = eq.split(c_bl, i_leak, sae_time, path["wordline_low"], path["wordline_high"],
                          vdd, levels, currents)
 
-        # offsets of 32 amplifiers, each its own mismatch draw
-        names = [f"offset{index}_mv" for index in range(AMPLIFIERS)]
-        offsets = benches.run("offset", names)
-        offset_mean, offset_sigma = eq.offset_statistics([offsets[name] / 1e3 for name in names])
+        # mean and sigma of the offsets of 32 amplifiers, each its own mismatch draw
+        offsets = benches.run("offset", ["offset_mean_mv", "offset_sigma_mv"])
+        offset_mean, offset_sigma = offsets["offset_mean_mv"] / 1e3, offsets["offset_sigma_mv"] / 1e3
 
         # the extracted column's own read
         extracted = benches.run("access", ["access_ns", "bitline_split_mv"], deck=ACCESS_DECK)

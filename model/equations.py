@@ -101,12 +101,3 @@ def error_pct(model, reference):
     if reference <= 0:
         raise ValueError("reference must be positive")
     return abs(model - reference) / reference * 100
-
-
-def offset_statistics(offsets):
-    """Mean and sample sigma of the measured sense-amplifier offsets."""
-    if len(offsets) < 2:
-        raise ValueError("at least two offsets are needed for a sigma")
-    mean = sum(offsets) / len(offsets)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1))
-    return mean, sigma

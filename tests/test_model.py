@@ -102,14 +102,6 @@ def test_error_pct_in_both_orders():
         eq.error_pct(1.0, 0.0)
 
 
-def test_offset_statistics_known_answer():
-    mean, sigma = eq.offset_statistics([1.0, 3.0, 5.0])
-    assert mean == pytest.approx(3.0)
-    assert sigma == pytest.approx(2.0)
-    with pytest.raises(ValueError):
-        eq.offset_statistics([1.0])
-
-
 def test_last_bit_in_both_orders():
     early = {f"dout{index}_edge": 1e-9 for index in range(16)}
     early["dout3_edge"] = 2e-9
