@@ -89,7 +89,7 @@ Read access at each corner (access bench, same run): tt 1.54 ns, ss_cold 2.37, f
 
 The power row is 292 uW at tt against the specification's 400 uW. The project's own budget of 250 uW is not met after three attempts, recorded in doc/failures.rst, and stays on signoff/pending.
 
-CI time: the whole of .ci/run took 1,632 s (27.2 minutes) on this machine's 8 cores and 104.3 CPU-minutes (`/usr/bin/time`), about 55 minutes on two cores. A second run, of commit 69ee708, which changes only documents, plots and their scripts, took 1,695 s and 108.1 CPU-minutes, so the run sits within about 2 to 6 CPU-minutes of the 110 allowed. The slowest bench was the store-and-return deck at sf_cold, about 11 minutes (from its run folder's file times), against its 60-minute time-out; the retention deck at ff_hot took about 7.5 minutes, also against 60, and each run of the model bench under 2 minutes against 20. By bench, from the same file times: macro 45 minutes over five corners, model 17 over ten runs, wakeup 12, column 7.4, retention 7.4, access 3.2, power 2.8, snm 3.0, sequencer flow 1.1.
+CI time: the whole of .ci/run took 1,632 s (27.2 minutes) on this machine's 8 cores and 104.3 CPU-minutes (`/usr/bin/time`), about 55 minutes on two cores. A second run, of commit 69ee708, which changes only documents, plots and their scripts, took 1,695 s and 108.1 CPU-minutes, and a third, of b5645fc (the model takes its offset statistics from the offset deck), 1,597 s and 102.9 CPU-minutes with the same results table, so the run sits within about 2 to 7 CPU-minutes of the 110 allowed. The slowest bench was the store-and-return deck at sf_cold, about 11 minutes (from its run folder's file times), against its 60-minute time-out; the retention deck at ff_hot took about 7.5 minutes, also against 60, and each run of the model bench under 2 minutes against 20. By bench, from the same file times: macro 45 minutes over five corners, model 17 over ten runs, wakeup 12, column 7.4, retention 7.4, access 3.2, power 2.8, snm 3.0, sequencer flow 1.1.
 
 ## Using it
 
