@@ -9,11 +9,17 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # run holds about 3 GB after the kit's devices are expanded
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 5e6); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 
-PDK_ROOT ?= /opt/pdk
+# kit and flow locations come from the environment; .ci/run sets both
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A)
+endif
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_BLOCKS := bitcell precharge bitline_hold write_driver sense_amp
+LAYOUT_BLOCKS := bitcell precharge bitline_hold write_driver sense_amp decoder_row predecoder \
+	replica_cell output_bit
+ASSEMBLED := column row_decoder replica core
 
-.PHONY: all build benches layout macro check test signoff crossings clean sequencer_flow
+.PHONY: all build benches layout macro check test signoff crossings clean sequencer_flow \
+	signoff-linestore
 
 all: macro
 
@@ -22,7 +28,7 @@ include rtl/sequencer.mk
 build: sequencer benches layout
 
 # layout: one Magic script a block, run in build/layout, each writing NAME.gds and NAME.mag there
-layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds) build/layout/column.gds
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds) $(ASSEMBLED:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/slice.tcl
 	@mkdir -p build/layout
@@ -30,7 +36,11 @@ build/layout/%.gds: layout/%.tcl layout/slice.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
 
-build/layout/column.gds: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+build/layout/column.gds: $(addprefix build/layout/,bitcell.gds precharge.gds bitline_hold.gds \
+	write_driver.gds sense_amp.gds)
+build/layout/row_decoder.gds: build/layout/decoder_row.gds build/layout/predecoder.gds
+build/layout/replica.gds: build/layout/replica_cell.gds
+build/layout/core.gds: $(addprefix build/layout/,row_decoder.gds replica.gds column.gds output_bit.gds)
 
 # decks typed out by the generator must match what is committed
 benches:
@@ -48,14 +58,24 @@ macro: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# Configurations run side by side, each printing its report when it ends.
+# linestore takes the jobs that memory allows and every other one two.
+SIDE_JOBS ?= 2
 signoff: build
-	@for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || exit 1; done
+	@$(MAKE) --no-print-directory -k -O -j $(words $(CONFIGS)) $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-linestore:
+	$(SIGNOFF) run -j $(JOBS) signoff/linestore.toml
+
+signoff-%:
+	$(SIGNOFF) run -j $(SIDE_JOBS) signoff/$*.toml
 
 check: test signoff
 
 # sequencer through the stock OpenROAD flow, into build/sequencer_flow
 sequencer_flow:
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m flow.run
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: point it at OpenROAD-flow-scripts' flow folder"; exit 1; }
+	PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) $(PYTHON) -m flow.run
 
 # Crossings of the specification's ranges that the five corners leave out, run
 # once outside CI; each bench's output lands in build/crossings and the figures

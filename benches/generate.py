@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the macro-level benches (macro, access, wakeup, retention, power)."""
+"""Types out the macro-level benches (macro, access, write, wakeup, retention, power)."""
 
 import argparse
 import pathlib
@@ -271,12 +271,11 @@ def read_path():
             "xheader vss vss vdd vddp header",
             "xcontrol pclk ce we a0 a1 a2 a3 " + " ".join(f"din{i}" for i in range(BITS))
             + " rtrip rwl vss al0 al1 al2 al3 " + " ".join(f"d{i}" for i in range(BITS))
-            + " wl_en pre_n we_en sae ld vddp vdd vss control",
-            f"xdecoder al0 al1 al2 al3 wl_en {words} vddp vdd vss row_decoder",
-            "xreplica wl_en pre_n rtrip rwl vdd vddp vss replica",
-            f"xclamps {words} rwl we_en vss vss clamps",
-            "xoutput " + " ".join(f"q{i}" for i in range(BITS)) + " ld vss vss "
-            + " ".join(f"dout{i}" for i in range(BITS)) + " vddp vdd vss output"]
+            + " wl_en pre_n we_en sae cut ld ld_n vddp vdd vss control",
+            f"xdecoder al0 al1 al2 al3 wl_en cut vss {words} vddp vdd vss row_decoder",
+            "xreplica wl_en pre_n vss rtrip rwl vdd vddp vss replica",
+            "xclamps we_en vss vss clamps"]
+    load += [f"xbit{bit} q{bit} ld ld_n vss vss dout{bit} vddp vdd vss output_bit" for bit in range(BITS)]
     for bit in range(BITS):
         if bit == CRITICAL_COLUMN:
             load.append(f"xcol{bit} {words} pre_n vdd we_en d{bit} sae q{bit} vdd vddp vss column")
@@ -308,6 +307,62 @@ def access():
               f"meas tran blb_low min v({column}.blb) from={first_read:g}n to={stop - 1:g}n",
               "let bitline_swing_mv = (v(vdd)[0] - (bl_low + blb_low - abs(bl_low - blb_low))/2)*1e3",
               "print bitline_swing_mv"]
+    return lines + [".endc", ".end"]
+
+
+
+WRITE_WORD = 1
+
+
+def write_schedule():
+    """The word is written twice with opposite data, so that both writes after
+    the first flip every cell whatever it powered up holding, and read back
+    after each."""
+    schedule = Schedule(6)
+    schedule.write(1, WRITE_WORD, CHECKER)
+    schedule.write(2, WRITE_WORD, CHECKER ^ 0xFFFF)
+    schedule.read(3, WRITE_WORD, CHECKER ^ 0xFFFF)
+    schedule.write(4, WRITE_WORD, CHECKER)
+    schedule.read(5, WRITE_WORD, CHECKER)
+    return schedule
+
+
+def written_nodes(bit):
+    """Storage nodes of WRITE_WORD's cell in a column. The whole column is
+    simulated as its flat extraction, where x1/n is named x1_n."""
+    column = f"xdut.xcol{bit}"
+    if bit == CRITICAL_COLUMN:
+        return f"{column}.xcell{WRITE_WORD}_q", f"{column}.xcell{WRITE_WORD}_qb"
+    return f"{column}.xa.q", f"{column}.xa.qb"
+
+
+def write():
+    """Write under mismatch with the control's own pulses: each written cell's
+    flip against the fall of its wordline, and the data read back."""
+    schedule = write_schedule()
+    stop = edge_ns(6) + 1
+    wordline = f"xdut.wl{WRITE_WORD}"
+    saves = [wordline] + [node for bit in range(BITS) for node in written_nodes(bit)]
+    lines = header("write under mismatch, both data values", schedule, stop, saves,
+                   step_ns=0.1, dut=read_path(), flops=())
+    lines += read_check(schedule)
+    # Time from the cell's flip (q crossing qb) to the wordline's fall through
+    # half the supply, least over every column and both flipping writes. A
+    # cell that does not flip leaves its measure undefined, and the run with it.
+    least = None
+    for edge in (2, 4):
+        t0 = edge_ns(edge)
+        lines.append(f"meas tran wl_fall{edge} when v({wordline})=$halfv fall=1 td={t0 - 1:g}n")
+        for bit in range(BITS):
+            q, qb = written_nodes(bit)
+            name = f"f{edge}b{bit}"
+            lines.append(f"let d{name} = v({q}) - v({qb})")
+            lines.append(f"meas tran {name} when d{name}=0 cross=1 td={t0 - 1:g}n to={edge_ns(edge + 1):g}n")
+            margin = f"(wl_fall{edge} - {name})"
+            step = margin if least is None else f"({least} + {margin} - abs({least} - {margin}))/2"
+            least = f"least{edge}b{bit}"
+            lines.append(f"let {least} = {step}")
+    lines += [f"let flip_margin_ns = {least}*1e9", "print flip_margin_ns"]
     return lines + [".endc", ".end"]
 
 
@@ -441,7 +496,7 @@ def power():
     return lines + [".endc", ".end"]
 
 
-BENCHES = {"macro": macro, "access": access, "wakeup": wakeup,
+BENCHES = {"macro": macro, "access": access, "write": write, "wakeup": wakeup,
            "retention": retention, "power": power}
 
 

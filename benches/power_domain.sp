@@ -23,8 +23,10 @@ rsleep sleep_drive sleep 200
 * Device under test
 xseq clk sleep rst_n ready iso clamp hold_n periph_rst pclk hdr_small_n hdr_large_n vdd_seq 0 sequencer
 xhdr hdr_small_n hdr_large_n vdd_hdr vddp header
-* Only wl0 and wl1 of the clamps are loaded, the others are grounded.
-xclamps wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clamp 0 clamps
+* The write-enable clamp, and the clamp device of two decoder rows on wl0 and wl1
+xclamps we_en clamp 0 clamps
+xclamp_wl0 wl0 clamp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_wl1 wl1 clamp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Loads on the sequencer outputs, a stand-in for the periphery's inputs
 cready ready 0 50f

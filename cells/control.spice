@@ -1,5 +1,5 @@
 * periphery control and access timing
-.subckt control pclk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 rtrip rwl periph_rst al0 al1 al2 al3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wl_en pre_n we_en sae ld vddp vdd vss
+.subckt control pclk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 rtrip rwl periph_rst al0 al1 al2 al3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wl_en pre_n we_en sae cut ld ld_n vddp vdd vss
 
 * latch clocks
 xckn_n ck_n pclk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 22 latch gates and 20 fF
@@ -106,8 +106,7 @@ xsd2_n sae_d sae_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xsd2_p sae_d sae_dn vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 
 * wl_en driver
-* A read ends at the replica trip: sae_a removes wl_en two gates after it, and the wordline
-* follows through the decoder, about five gates after sae.
+* sae_a also removes wl_en, which ends a write's wordline and the replica's own.
 xwle1_na wl_en_n acc wle_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, effort 3
 xwle1_ns wle_m sae_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, effort 3
 xwle1_pa wl_en_n acc vddp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ effort 3
@@ -142,21 +141,19 @@ xwen2_n we_en wen_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xwen2_p we_en wen_b vddp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release is not timed
 cw_we_en we_en vss 7f
 
-* sae buffer, on reads only
-* The sized amplifiers put about 0.23 pF on sae, so two stages drive it.
-xsae1_nt sae_a rtrip sae1_m vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, effort 4 into the sae driver and wl_en
-xsae1_nr sae1_m we_sn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, effort 4 into the sae driver and wl_en
-xsae1_pt sae_a rtrip vddp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ effort 4
-xsae1_pr sae_a we_sn vddp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ effort 4
-xsae2_n sae sae_a vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ effort 8 into 16 sense amplifiers, about 0.23 pF
-xsae2_p sae sae_a vddp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ effort 8 into 16 sense amplifiers, about 0.23 pF
+* sense enable and read cut, on reads only
+xsense_enable rtrip we_sn sae_a sae cut vddp vdd vss sense_enable
 cw_sae sae vss 7f
 
 * output load, on a read only
-xld_n1 ld_n sae_d ld_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+xld_n1 ld_a sae_d ld_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 xld_n2 ld_m we_sn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-xld_p1 ld_n sae_d vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-xld_p2 ld_n we_sn vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-xld_n ld ld_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ effort 4 into 16 output latches
-xld_p ld ld_n vddp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ effort 4 into 16 output latches
+xld_p1 ld_a sae_d vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xld_p2 ld_a we_sn vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xld_n ld ld_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ effort 4 into 16 output latches
+xld_p ld ld_a vddp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ effort 4 into 16 output latches
+
+* load enable complement, for the output latches' pass gates
+xldinv_n ld_n ld vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ effort 4 into sixteen latch gates
+xldinv_p ld_n ld vddp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ effort 4 into sixteen latch gates
 .ends control

@@ -6,10 +6,10 @@ xseq clk sleep rst_n ready iso clamp hold_n periph_rst pclk hdr_small_n hdr_larg
 xheader hdr_small_n hdr_large_n vdd vddp header
 
 * control, decoder, replica
-xcontrol pclk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 rtrip rwl periph_rst al0 al1 al2 al3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wl_en pre_n we_en sae ld vddp vdd vss control
-xdecoder al0 al1 al2 al3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vdd vss row_decoder
-xreplica wl_en pre_n rtrip rwl vdd vddp vss replica
-xclamps wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl we_en clamp vss clamps
+xcontrol pclk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 rtrip rwl periph_rst al0 al1 al2 al3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wl_en pre_n we_en sae cut ld ld_n vddp vdd vss control
+xdecoder al0 al1 al2 al3 wl_en cut clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vdd vss row_decoder
+xreplica wl_en pre_n clamp rtrip rwl vdd vddp vss replica
+xclamps we_en clamp vss clamps
 
 * array, one column per bit
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n hold_n we_en d0 sae q0 vdd vddp vss column
@@ -29,8 +29,23 @@ xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre
 xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n hold_n we_en d14 sae q14 vdd vddp vss column
 xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n hold_n we_en d15 sae q15 vdd vddp vss column
 
-* output latches and isolation
-xoutput q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ld periph_rst iso dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vddp vdd vss output
+* output latches and isolation, one bit under each column
+xbit0 q0 ld ld_n periph_rst iso dout0 vddp vdd vss output_bit
+xbit1 q1 ld ld_n periph_rst iso dout1 vddp vdd vss output_bit
+xbit2 q2 ld ld_n periph_rst iso dout2 vddp vdd vss output_bit
+xbit3 q3 ld ld_n periph_rst iso dout3 vddp vdd vss output_bit
+xbit4 q4 ld ld_n periph_rst iso dout4 vddp vdd vss output_bit
+xbit5 q5 ld ld_n periph_rst iso dout5 vddp vdd vss output_bit
+xbit6 q6 ld ld_n periph_rst iso dout6 vddp vdd vss output_bit
+xbit7 q7 ld ld_n periph_rst iso dout7 vddp vdd vss output_bit
+xbit8 q8 ld ld_n periph_rst iso dout8 vddp vdd vss output_bit
+xbit9 q9 ld ld_n periph_rst iso dout9 vddp vdd vss output_bit
+xbit10 q10 ld ld_n periph_rst iso dout10 vddp vdd vss output_bit
+xbit11 q11 ld ld_n periph_rst iso dout11 vddp vdd vss output_bit
+xbit12 q12 ld ld_n periph_rst iso dout12 vddp vdd vss output_bit
+xbit13 q13 ld ld_n periph_rst iso dout13 vddp vdd vss output_bit
+xbit14 q14 ld ld_n periph_rst iso dout14 vddp vdd vss output_bit
+xbit15 q15 ld ld_n periph_rst iso dout15 vddp vdd vss output_bit
 
 * hold_n wire, 0.10 fF/um over 70 um
 cw_hold_n hold_n vss 7f

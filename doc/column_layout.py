@@ -28,7 +28,7 @@ LAYERS = [
 PIXELS_PER_UM = 32
 
 
-def masks(gds, box):
+def masks(gds, box, pixels_per_um=PIXELS_PER_UM):
     """One boolean picture of each entry of LAYERS."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -37,8 +37,8 @@ def masks(gds, box):
     view.set_config("cell-box-visible", "false")
     view.load_layout(gds, False)
     view.max_hier()
-    width = round(box.width() * PIXELS_PER_UM)
-    height = round(box.height() * PIXELS_PER_UM)
+    width = round(box.width() * pixels_per_um)
+    height = round(box.height() * pixels_per_um)
 
     pictures = []
     for _, _, _, sources in LAYERS:

@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 IMAGES = ROOT / "doc" / "img"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # corner: (model section, temperature in C)
 CORNERS = {
@@ -55,6 +55,13 @@ BENCHES = {
     "readwave": ("benches/access.sp", READ_SIGNALS),
     "wakewave": ("benches/wakeup.sp", WAKE_SIGNALS),
 }
+
+
+def model_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise PlotError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    return Path(root) / MODEL_LIBRARY
 
 
 class PlotError(Exception):
@@ -164,7 +171,7 @@ def butterfly_deck(corner, data):
     section, temp = CORNERS[corner]
     vdd = BUTTERFLY_VDD
     return f"""* read butterfly of the bitcell at {corner}, {vdd} V
-.lib {MODELS} {section}
+.lib {model_library()} {section}
 .include {ROOT / 'cells' / 'bitcell.spice'}
 .temp {temp}
 

@@ -29,7 +29,8 @@ def environment():
     env = dict(os.environ)
     if not env.get("PDK_ROOT"):
         fail("PDK_ROOT is not set")
-    env.setdefault("FLOW_HOME", "/opt/orfs/flow")
+    if not env.get("FLOW_HOME"):
+        fail("FLOW_HOME is not set: point it at OpenROAD-flow-scripts' flow folder")
     env["TMPDIR"] = "/tmp"
     # The placer's idle threads spin on a busy machine: 22 s instead of 0.3 s for this block.
     env["OMP_WAIT_POLICY"] = "PASSIVE"

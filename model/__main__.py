@@ -17,8 +17,12 @@ BITS = 16
 
 
 def replica_cells(netlist):
-    """k: replica cells whose storage node pulls rbl down, from the replica subcircuit."""
+    """k: replica cells whose storage node pulls rbl down, from the replica
+    subcircuit. A schematic names its replica_cell instances; a drawn replica
+    is flat, where a pulling cell is a node that an NMOS on vdd holds at vss
+    and an NMOS on rwl joins to rbl."""
     count, inside = 0, False
+    held, accessed = set(), set()
     for line in Path(netlist).read_text().splitlines():
         fields = line.split()
         if fields[:2] == [".subckt", "replica"]:
@@ -27,6 +31,14 @@ def replica_cells(netlist):
             inside = False
         elif inside and fields and fields[-1] == "replica_cell":
             count += fields[3] == "vdd"
+        elif inside and len(fields) > 5 and fields[5] == "sky130_fd_pr__nfet_01v8":
+            drain, gate, source = fields[1:4]
+            ends = {drain, source}
+            if gate == "vdd" and "vss" in ends:
+                held |= ends - {"vss"}
+            if gate == "rwl" and "rbl" in ends:
+                accessed |= ends - {"rbl"}
+    count += len(held & accessed)
     if count == 0:
         raise SimulationError("no replica cell on rbl in the netlist")
     return count

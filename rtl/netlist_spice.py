@@ -95,10 +95,14 @@ def main():
     parser.add_argument("json", help="Yosys JSON netlist")
     parser.add_argument("out", help="sequencer subcircuit to write")
     parser.add_argument("--cells", required=True, help="kit cell subcircuits to write")
-    parser.add_argument("--kit", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_SPICE))
+    parser.add_argument("--kit", help="the kit's cell netlist (default: under PDK_ROOT)")
     parser.add_argument("--bench-cells", nargs="*", default=[],
                         help="more kit cells for the benches around the macro")
     args = parser.parse_args()
+    if args.kit is None:
+        if not os.environ.get("PDK_ROOT"):
+            parser.error("PDK_ROOT is not set and no --kit was given")
+        args.kit = os.path.join(os.environ["PDK_ROOT"], KIT_SPICE)
 
     with open(args.json) as netlist:
         module = json.load(netlist)["modules"]["sequencer"]

@@ -1,6 +1,5 @@
 # Power-down sequencer: RTL to a transistor-level SPICE netlist, and its logic benches
 
-PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 SEQUENCER_DIR := build/sequencer
 

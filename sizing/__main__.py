@@ -99,14 +99,15 @@ def command_replica(options):
         results = replica.sweep(runner, counts, widths)
     finally:
         runner.close()
-    pick = replica.choose(results, offset)
+    pick, within = replica.choose(results, offset)
     command = "python3 -m sizing " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     table = [{"count": count, "trip_p": trip_p, "corners": by_corner}
              for (count, trip_p), by_corner in sorted(results.items())]
     chosen["replica"] = {
         "command": command, "kit": KIT, "split_floor_mv": max(replica.SPLIT_FLOOR_MV, offset),
+        "swing_limit_mv": replica.SWING_LIMIT_MV,
         "count": pick[0] if pick else None, "trip_p": pick[1] if pick else None,
-        "feasible": pick is not None, "candidates": table,
+        "feasible": within, "candidates": table,
         "run": {"cpu_seconds": round(runner.cpu_seconds, 1), "ngspice_runs": runner.runs},
     }
     Path(options.chosen).write_text(json.dumps(chosen, indent=2) + "\n")
@@ -116,7 +117,7 @@ def command_replica(options):
         slowest = max(v["access_ns"] for v in entry["corners"].values())
         print(f"k {entry['count']:2d} trip_p {entry['trip_p']:4g}: least split {least:6.1f} mV, "
               f"largest swing {swing:6.1f} mV, slowest access {slowest:5.3f} ns")
-    print(f"chosen: {pick}")
+    print(f"chosen: {pick}" + ("" if within else ", swing limit not met"))
 
 
 def command_apply(options):
@@ -130,7 +131,7 @@ def command_apply(options):
     for path, devices, sizes in pairs:
         path.write_text(netlist.resize(path.read_text(), devices, sizes))
         print(f"wrote {path.relative_to(ROOT)}")
-    if chosen.get("replica", {}).get("feasible"):
+    if chosen.get("replica", {}).get("count") is not None:
         path = ROOT / "cells" / "replica.spice"
         path.write_text(replica.replica_netlist(path.read_text(), chosen["replica"]["count"],
                                                 chosen["replica"]["trip_p"]))

@@ -1,25 +1,31 @@
 """Area estimates from device sizes.
 
-The bitcell places each half-cell's NMOS pair (access and pull-down) in
-series on one diffusion and its pull-up on another, side by side along the
-wordline. The fixed allowances are fitted so that the drawn cell
-(pull-down 0.84/0.15, access 0.42/0.15, pull-up 0.42/0.5) comes out at
-2.8 um by 4.0 um.
+The bitcell's size follows its layout script (layout/bitcell.tcl). Each half
+cell stacks its inverter row, the storage node and the access device along
+y, and the rows sit as close as their contacts and diffusion reach allow, so
+the height follows the three lengths. Along x the cell holds the column's
+6.0 um pitch of metal2 lines. The pull-up's edge is fixed at 2.55 um, and
+the pull-down and access diffusions sit left of its well; once they would
+come closer than the diffusion-to-tap spacing to the substrate tap at the
+cell's edge, the pitch widens by the shortfall on both halves.
 
-    width  = 2 (max(w_pd, w_pg) + w_pu) + 0.28
-    height = max(l_pg + l_pd + 3 x 0.5, l_pu + 2 x 0.5) + 2.2
-
-where 0.5 um is one contacted diffusion gap. The sense amplifier is twice
-the sum of its device footprints (W + 0.4)(L + 0.9), the factor covering
-wiring and well spacing.
+The sense amplifier is twice the sum of its device footprints (W + 0.4)(L + 0.9),
+the factor covering wiring and well spacing.
 """
 
 WORDS = 16
 BITS = 16
-CONTACT_GAP = 0.5
-CELL_WIDTH_ALLOWANCE = 0.28
-CELL_HEIGHT_ALLOWANCE = 2.2
 SENSE_ROUTING = 2.0
+
+# bitcell geometry of the layout script, um
+CELL_PITCH = 6.0
+PULL_UP_EDGE = 2.55
+WELL_PAST_DIFFUSION = 0.31
+WELL_TO_DIFFUSION = 0.34
+ACCESS_X_MAX = 1.25
+# substrate tap's right edge plus the diffusion-to-tap spacing
+DIFFUSION_LEFT_MIN = 0.475 + 0.27
+MARGIN = 0.35
 
 # devices of the sense amplifier that the optimiser does not size
 SENSE_FIXED = (
@@ -29,10 +35,33 @@ SENSE_FIXED = (
 )
 
 
+def grid(value):
+    return round(value * 200) / 200
+
+
+def reach(length):
+    """Diffusion reach past a gate centre."""
+    return length / 2 + 0.29
+
+
+def contact_row(length):
+    """Contact row offset from a gate centre."""
+    return length / 2 + 0.145
+
+
 def cell_size(w_pd, l_pd, w_pg, l_pg, w_pu, l_pu):
-    width = 2 * (max(w_pd, w_pg) + w_pu) + CELL_WIDTH_ALLOWANCE
-    height = max(l_pg + l_pd + 3 * CONTACT_GAP, l_pu + 2 * CONTACT_GAP) + CELL_HEIGHT_ALLOWANCE
-    return width, height
+    y_inv = MARGIN + max(reach(l_pu), reach(l_pd), contact_row(l_pu) + 0.13,
+                         contact_row(l_pd) + 0.16)
+    y_q = y_inv + max(contact_row(l_pd), contact_row(l_pu)) + 0.34
+    y_pg = max(y_inv + reach(l_pd) + 0.27 + reach(l_pg), y_q + 0.35)
+    y_tap = y_q + 0.48
+    height = max(y_pg + reach(l_pg), y_tap + 0.205) + MARGIN
+
+    well_x = PULL_UP_EDGE - w_pu - WELL_PAST_DIFFUSION
+    pd_left = well_x - WELL_TO_DIFFUSION - w_pd
+    pg_left = min(ACCESS_X_MAX, well_x - WELL_TO_DIFFUSION - w_pg / 2) - w_pg / 2
+    shortfall = max(0.0, DIFFUSION_LEFT_MIN - pd_left, DIFFUSION_LEFT_MIN - pg_left)
+    return grid(CELL_PITCH + 2 * shortfall), grid(height)
 
 
 def cell_area(*sizes):

@@ -2,8 +2,15 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = "sky130A"
+
+
+def kit_root():
+    """The folder that holds the kit, from PDK_ROOT, which must be set."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    return Path(root)
 
 
 SNM_VDD = 1.62
@@ -45,16 +52,16 @@ def corner_by_name(name):
     raise KeyError(f"unknown corner {name!r}")
 
 
-def model_library(kit=KIT, root=PDK_ROOT):
+def model_library(kit=KIT, root=None):
     """Path of the kit's combined model library, which must exist."""
     if not kit or "/" in kit or kit.startswith("."):
         raise ValueError(f"bad kit name {kit!r}")
-    path = Path(root) / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    path = Path(root if root is not None else kit_root()) / kit / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
         raise FileNotFoundError(f"kit {kit!r} has no model library at {path}")
     return path
 
 
-def lib_line(corner, kit=KIT, root=PDK_ROOT, mismatch=True):
+def lib_line(corner, kit=KIT, root=None, mismatch=True):
     section = corner.process + ("_mm" if mismatch else "")
     return f".lib {model_library(kit, root)} {section}"

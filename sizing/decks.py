@@ -1,4 +1,4 @@
-from .corners import KIT, PDK_ROOT, lib_line
+from .corners import KIT, lib_line
 
 CELL_VARS = ("w_pd", "l_pd", "w_pg", "l_pg", "w_pu", "l_pu")
 SENSE_VARS = ("w_in", "l_in", "w_ln", "w_lp", "l_lat", "w_tail", "w_rst", "l_rst")
@@ -240,7 +240,7 @@ def deck_head(title, corner, seed, kit, root):
     ]
 
 
-def cell_deck(corner, candidates, seed=1, samples=CELL_SAMPLES, kit=KIT, root=PDK_ROOT):
+def cell_deck(corner, candidates, seed=1, samples=CELL_SAMPLES, kit=KIT, root=None):
     """All candidates at one corner, in one ngspice process."""
     names = cell_names(samples)
     lines = deck_head("cell figures", corner, seed, kit, root)
@@ -380,7 +380,7 @@ def sense_control(names, vdd):
     return lines
 
 
-def sense_deck(corner, candidates, seed=1, samples=SENSE_SAMPLES, kit=KIT, root=PDK_ROOT):
+def sense_deck(corner, candidates, seed=1, samples=SENSE_SAMPLES, kit=KIT, root=None):
     names = sense_names(samples)
     lines = deck_head("sense amplifier offset", corner, seed, kit, root)
     lines += [".param " + " ".join(f"{v}={fmt(x)}" for v, x in zip(SENSE_VARS, candidates[0]))]

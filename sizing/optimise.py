@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import differential_evolution
 
 from . import area, decks, figures, parse
-from .corners import ALL_POINTS, CORNERS, KIT, PDK_ROOT
+from .corners import ALL_POINTS, CORNERS, KIT
 
 GRID = 0.01
 
@@ -151,7 +151,7 @@ class Block:
 
 
 class CellBlock(Block):
-    def __init__(self, runner, seed, kit=KIT, root=PDK_ROOT, samples=decks.CELL_SAMPLES):
+    def __init__(self, runner, seed, kit=KIT, root=None, samples=decks.CELL_SAMPLES):
         self.samples = samples
         super().__init__("cell", decks.CELL_VARS, CELL_BOUNDS, CELL_LIMITS, runner, seed,
                          kit, root, ALL_POINTS)
@@ -167,7 +167,7 @@ class CellBlock(Block):
 
 
 class SenseBlock(Block):
-    def __init__(self, runner, seed, kit=KIT, root=PDK_ROOT, samples=decks.SENSE_SAMPLES):
+    def __init__(self, runner, seed, kit=KIT, root=None, samples=decks.SENSE_SAMPLES):
         self.samples = samples
         super().__init__("sense", decks.SENSE_VARS, SENSE_BOUNDS, SENSE_LIMITS, runner, seed,
                          kit, root, CORNERS)

@@ -4,23 +4,27 @@ Each candidate is the macro's read path (the access bench's deck) with k of
 the 16 replica cells pulling rbl and a given trip-inverter PMOS width, run at
 every corner. The drawn blocks are simulated as `signoff extract` leaves
 them in build/extracted, the others as schematics. The split at sae must clear the larger of the
-specification's 90 mV and the sense amplifier's worst offset at every corner;
-among the candidates that do, the one with the least bitline swing (read
-energy) is chosen, and the shorter access breaks a tie.
+specification's 90 mV and the sense amplifier's worst offset at every corner,
+and the read's bitline swing must stay within the project's 600 mV at every
+corner; among the candidates that do, the one with the largest least split is
+chosen, and the shorter access breaks a tie. Where no candidate keeps the
+swing within the limit, the one that comes closest is chosen and the record
+says that the limit is not met.
 """
 import re
 from pathlib import Path
 
 from . import parse
-from .corners import CORNERS, KIT, PDK_ROOT, lib_line
+from .corners import CORNERS, KIT, lib_line
 
 ROOT = Path(__file__).resolve().parent.parent
 DRAWN = ("bitcell", "precharge", "bitline_hold", "write_driver", "sense_amp", "column")
-SCHEMATIC = ("row_decoder", "decoder_row", "control", "input_latch", "data_buffer", "replica_cell",
-             "output", "output_bit", "clamps", "header")
+SCHEMATIC = ("row_decoder", "predecoder", "decoder_row", "control", "sense_enable", "input_latch",
+             "data_buffer", "replica_cell", "output_bit", "clamps", "header")
 EXTRACTED = ROOT / "build" / "extracted"
 KIT_CELLS = ROOT / "build" / "sequencer" / "sky130_fd_sc_hd_cells.spice"
 SPLIT_FLOOR_MV = 90.0
+SWING_LIMIT_MV = 600.0
 REPLICA_CELLS = 16
 
 TRIP_P = re.compile(r"^(xtrip_p .*?)\bw=[0-9.]+ (l=[0-9.]+) ad=[0-9.]+ as=[0-9.]+ pd=[0-9.]+ ps=[0-9.]+")
@@ -62,7 +66,7 @@ def trip_width(text):
     raise ValueError("no trip inverter PMOS")
 
 
-def read_path_deck(corner, replica_text, kit=KIT, root=PDK_ROOT):
+def read_path_deck(corner, replica_text, kit=KIT, root=None):
     """The access bench at one corner, self-contained for a plain ngspice run."""
     bench = (ROOT / "benches" / "access.sp").read_text().splitlines()
     body = [line for line in bench[1:] if not line.lower().startswith(".include")]
@@ -91,21 +95,29 @@ def read_figures(text):
     return {name: values[name] for name in ("access_ns", "bitline_split_mv", "bitline_swing_mv")}
 
 
-def choose(results, offset_worst_mv):
-    """results: {(count, trip_p): {corner: figures}}. The least-swing candidate
-    whose least split clears the floor at every corner, or None."""
+def choose(results, offset_worst_mv, swing_limit_mv=SWING_LIMIT_MV):
+    """results: {(count, trip_p): {corner: figures}}. Among the candidates whose
+    least split clears the floor and whose largest swing is within the limit,
+    the one with the largest least split, and True. When the floor holds but no
+    swing is within the limit, the one with the least largest swing, and False.
+    (None, False) when no candidate clears the floor."""
     floor = max(SPLIT_FLOOR_MV, offset_worst_mv)
-    feasible = []
+    within, over = [], []
     for candidate, by_corner in results.items():
         least = min(values["bitline_split_mv"] for values in by_corner.values())
+        swing = max(values["bitline_swing_mv"] for values in by_corner.values())
+        slowest = max(values["access_ns"] for values in by_corner.values())
         if least < floor:
             continue
-        swing = sum(values["bitline_swing_mv"] for values in by_corner.values()) / len(by_corner)
-        slowest = max(values["access_ns"] for values in by_corner.values())
-        feasible.append((swing, slowest, candidate))
-    if not feasible:
-        return None
-    return min(feasible)[2]
+        if swing <= swing_limit_mv:
+            within.append((-least, slowest, candidate))
+        else:
+            over.append((swing, slowest, candidate))
+    if within:
+        return min(within)[2], True
+    if over:
+        return min(over)[2], False
+    return None, False
 
 
 def sweep(runner, counts, trip_widths, corners=CORNERS):

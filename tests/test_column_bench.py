@@ -8,23 +8,45 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 VDD = 1.8
-T_SAE = 0.3
-# sae passes half the supply t_sae after the wordline's edge starts, plus 50 ps
-SAE1_NS = 8.0 + 0.05 + T_SAE
-SAE2_NS = 11.0 + 0.05 + T_SAE
+# sae follows wl_en in the stubs below, so it passes half the supply as wl_en does
+SAE1_NS = 10.05
+SAE2_NS = 20.05
+
+# The read path and the loads as stubs: the replica trips while its precharge
+# is off and wl_en is high, sense enable passes the trip on reads, and the
+# kit's devices and the cells load nothing.
+READ_PATH = """
+.subckt predecoder al0 al1 al2 al3 wl_en cut pl0_n pl1_n pl2_n pl3_n ph0_n ph1_n ph2_n ph3_n vwl vddp vdd vss
+.ends predecoder
+.subckt decoder_row ph_n pl_n cut vwl clamp wl vddp vdd vss
+.ends decoder_row
+.subckt replica wl_en pre_n clamp rtrip rwl vdd vddp vss
+brtrip rtrip 0 v = (v(wl_en) > 0.9) && (v(pre_n) > 0.9) ? 1.8 : 0
+.ends replica
+.subckt sense_enable rtrip we_sn sae_a sae cut vddp vdd vss
+bsae sae 0 v = (v(rtrip) > 0.9) && (v(we_sn) > 0.9) ? 1.8 : 0
+bcut cut 0 v = v(sae)
+.ends sense_enable
+.subckt bitcell bl blb wl vdd vss
+.ends bitcell
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+.ends sky130_fd_pr__nfet_01v8
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+.ends sky130_fd_pr__pfet_01v8
+"""
 
 
-def stub_column(offset_mv, split1_mv, split0_mv, sae_seen=True):
+def stub_column(offset_mv, split1_mv, split0_mv):
     """bl and blb fall at 1 V/ns through the sae edge, by the given splits at
-    its midpoint; q is high while sae is high and bl - blb exceeds the offset."""
+    its midpoint, and stay there while q is read; q is high while sae is high
+    and bl - blb exceeds the offset."""
     def dip(centre, split_mv):
         depth = 2 * split_mv * 1e-3
-        return [(centre - 0.3, VDD), (centre + 0.3, VDD - depth), (centre + 1.0, VDD - depth),
-                (centre + 1.5, VDD)]
+        return [(centre - 0.3, VDD), (centre + 0.3, VDD - depth), (centre + 2.3, VDD - depth),
+                (centre + 2.6, VDD)]
     bl = [(0.0, VDD)] + dip(SAE2_NS, split0_mv)
     blb = [(0.0, VDD)] + dip(SAE1_NS, split1_mv)
     points = lambda wave: " ".join(f"{t:g}n {v:g}" for t, v in wave)
-    gate = "v(sae) > 0.9" if sae_seen else "0"
     return "\n".join([
         ".subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 "
         "pre_n hold_n we_en d sae q vdd vddp vss",
@@ -34,7 +56,7 @@ def stub_column(offset_mv, split1_mv, split0_mv, sae_seen=True):
         f"vblb blbsrc 0 pwl({points(blb)})",
         "rblb blbsrc blb 10k",
         "cblb blb 0 0.1f",
-        f"bq q 0 v = ({gate}) && (v(bl) - v(blb) > {offset_mv * 1e-3:g}) ? {VDD} : 0",
+        f"bq q 0 v = (v(sae) > 0.9) && (v(bl) - v(blb) > {offset_mv * 1e-3:g}) ? {VDD} : 0",
         ".ends column",
     ])
 
@@ -44,7 +66,7 @@ def run(tmp_path, column):
         pytest.fail("ngspice is not installed")
     bench = (ROOT / "benches" / "column.sp").read_text().splitlines()
     body = [line for line in bench[1:] if not line.startswith(".include")]
-    deck = ["* column bench on a stub column", f".param vdd={VDD} t_sae={T_SAE}", column] + body
+    deck = ["* column bench on a stub column", f".param vdd={VDD}", READ_PATH, column] + body
     (tmp_path / "column.sp").write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", "column.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=120)
@@ -82,15 +104,15 @@ def test_a_misread_counts(tmp_path):
 
 
 def test_figures_fail_when_sae_never_rises(tmp_path):
-    bench = (ROOT / "benches" / "column.sp").read_text()
-    column = stub_column(0.0, 300.0, 200.0)
-    text = bench.replace("vsae sae_read 0 pwl(", "vsae sae_read 0 0\n* pwl(").replace("\n+ {t_sae2 - 0.025n}", "\n* {t_sae2 - 0.025n}")
-    assert text != bench
-    (tmp_path / "column.sp").write_text("")
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    lines = [line for line in text.splitlines()[1:] if not line.startswith(".include")]
-    deck = ["* column bench, sae held low", f".param vdd={VDD} t_sae={T_SAE}", column] + lines
+    bench = (ROOT / "benches" / "column.sp").read_text().splitlines()
+    body = [line for line in bench[1:] if not line.startswith(".include")]
+    stuck = READ_PATH.replace("bsae sae 0 v = (v(rtrip) > 0.9) && (v(we_sn) > 0.9) ? 1.8 : 0",
+                              "bsae sae 0 v = 0")
+    assert stuck != READ_PATH
+    deck = ["* column bench, sae held low", f".param vdd={VDD}", stuck,
+            stub_column(0.0, 300.0, 200.0)] + body
     (tmp_path / "column.sp").write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", "column.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=120)

@@ -123,6 +123,20 @@ def test_replica_cells_counts_pull_down_cells(tmp_path):
         replica_cells(netlist)
 
 
+def test_replica_cells_counts_a_drawn_replica(tmp_path):
+    """Flat devices: three cells pull rbl, one is held high, and one pull-down
+    is not on an access device."""
+    netlist = tmp_path / "cells.spice"
+    nfet = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.42"
+    lines = [".subckt replica wl_en pre_n clamp rtrip rwl vdd vddp vss"]
+    for index in range(3):
+        lines += [f"X{2 * index} rbl rwl n{index} vss {nfet}", f"X{2 * index + 1} n{index} vdd vss vss {nfet}"]
+    lines += [f"X10 rbl rwl high vss {nfet}", f"X11 high vss vss vss {nfet}",
+              f"X12 lone vdd vss vss {nfet}", f"X13 vdd rwl vdd vss {nfet}", ".ends replica"]
+    netlist.write_text("\n".join(lines) + "\n")
+    assert replica_cells(netlist) == 3
+
+
 def test_compose_puts_the_corner_first_and_sets_params():
     deck = "* title\n.include cells/column.spice\n.include build/x.spice\n.param a = 1 b = 2\nr1 1 0 {a}\n"
     text = compose(deck, "/h.spice", "/n.spice", {"b": "5"}).splitlines()

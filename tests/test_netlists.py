@@ -78,12 +78,12 @@ def test_control_instances_one_latch_per_input():
 
 def test_decoder_instances_one_row_per_word():
     rows = instances("row_decoder", "decoder_row")
-    assert rows == [[f"ph{word // 4}_n", f"pl{word % 4}_n", f"wl{word}", "vddp", "vdd", "vss"]
-                    for word in range(16)]
+    assert rows == [[f"ph{word // 4}_n", f"pl{word % 4}_n", "cut", "vwl", "clamp", f"wl{word}",
+                     "vddp", "vdd", "vss"] for word in range(16)]
 
 
 def test_output_instances_one_slice_per_bit():
-    bits = instances("output", "output_bit")
+    bits = instances("linestore", "output_bit")
     assert bits == [[f"q{bit}", "ld", "ld_n", "periph_rst", "iso", f"dout{bit}", "vddp", "vdd", "vss"]
                     for bit in range(16)]
 
@@ -116,4 +116,6 @@ def test_hold_delay_and_dout_pull_up():
 def test_replica_row_is_a_decoder_row():
     rows = [line.split() for line in (ROOT / "cells" / "replica.spice").read_text().splitlines()
             if line.split()[-1:] == ["decoder_row"]]
-    assert rows == [["xrow", "vss", "rp_n", "rwl", "vddp", "vdd", "vss", "decoder_row"]]
+    # never cut, and on vddp directly rather than the rows' shared header
+    assert rows == [["xrow", "vss", "rp_n", "vss", "vddp", "clamp", "rwl", "vddp", "vdd", "vss",
+                     "decoder_row"]]

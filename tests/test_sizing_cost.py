@@ -3,17 +3,22 @@ import pytest
 from sizing import area, optimise
 
 
-def test_drawn_cell_is_2p8_by_4p0():
-    assert area.cell_size(0.84, 0.15, 0.42, 0.15, 0.42, 0.5) == pytest.approx((2.8, 4.0))
+def test_chosen_cell_is_6p00_by_3p05():
+    assert area.cell_size(0.45, 0.28, 0.42, 0.42, 0.45, 0.72) == pytest.approx((6.0, 3.05))
 
 
 def test_area_follows_each_size():
-    base = (0.84, 0.15, 0.42, 0.15, 0.42, 0.5)
-    assert area.cell_area(*base) == pytest.approx(11.2)
-    wider = (1.84, 0.15, 0.42, 0.15, 0.42, 0.5)
-    assert area.cell_size(*wider)[0] == pytest.approx(4.8)
-    longer = (0.84, 0.15, 0.42, 0.15, 0.42, 1.0)
-    assert area.cell_size(*longer)[1] == pytest.approx(4.2)
+    base = (0.45, 0.28, 0.42, 0.42, 0.45, 0.72)
+    assert area.cell_area(*base) == pytest.approx(18.3)
+    # a wider pull-down reaches the substrate tap, and the pitch grows on both halves
+    wider = (1.5, 0.28, 0.42, 0.42, 0.45, 0.72)
+    assert area.cell_size(*wider) == pytest.approx((7.59, 3.05))
+    # a longer pull-up deepens the inverter row
+    longer = (0.45, 0.28, 0.42, 0.42, 0.45, 1.0)
+    assert area.cell_size(*longer) == pytest.approx((6.0, 3.325))
+    # a longer access device deepens its own row
+    access = (0.45, 0.28, 0.42, 0.6, 0.45, 0.72)
+    assert area.cell_size(*access)[1] == pytest.approx(3.23)
     sense = (2.0, 0.3, 1.0, 1.0, 0.15, 2.0, 0.42, 0.15)
     bigger = (4.0, 0.3, 1.0, 1.0, 0.15, 2.0, 0.42, 0.15)
     assert area.sense_area(*bigger) - area.sense_area(*sense) == pytest.approx(2 * 2 * 2.0 * 1.2)

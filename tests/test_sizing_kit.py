@@ -57,3 +57,17 @@ def test_deck_uses_mismatch_section_and_one_thread(tmp_path):
     assert f".lib {library} sf_mm" in deck
     assert ".option seed=5" in deck and ".temp -40" in deck
     assert "set num_threads=1" in deck
+
+
+def test_unset_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT is not set"):
+        corners.model_library()
+
+
+def test_unset_flow_home_fails(monkeypatch):
+    from flow import run
+    monkeypatch.setenv("PDK_ROOT", "/nowhere")
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(SystemExit, match="FLOW_HOME is not set"):
+        run.environment()

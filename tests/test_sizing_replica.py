@@ -32,25 +32,45 @@ def corners(splits, swing=300.0, access=2.0):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_choice_is_the_least_swing_that_clears_the_floor(order):
+def test_choice_is_the_largest_split_within_the_swing_limit(order):
     results = {
-        (16, 1.26): corners((200, 150, 95), swing=250),   # 95 mV is under the 100 mV offset
-        (8, 1.26): corners((300, 250, 180), swing=400),
-        (4, 1.26): corners((500, 450, 300), swing=700),
+        (16, 5.04): corners((200, 150, 95), swing=450),   # 95 mV is under the 100 mV offset
+        (16, 2.52): corners((300, 250, 180), swing=550),
+        (16, 1.26): corners((500, 450, 300), swing=700),  # past the 600 mV swing limit
     }
     items = list(results.items())[::order]
-    assert replica.choose(dict(items), offset_worst_mv=100.0) == (8, 1.26)
-    assert replica.choose(dict(items), offset_worst_mv=40.0) == (16, 1.26)
+    assert replica.choose(dict(items), offset_worst_mv=100.0) == ((16, 2.52), True)
+    assert replica.choose(dict(items), offset_worst_mv=40.0) == ((16, 2.52), True)
+    assert replica.choose(dict(items), offset_worst_mv=40.0, swing_limit_mv=800.0) == ((16, 1.26), True)
+    assert replica.choose(dict(items), offset_worst_mv=40.0, swing_limit_mv=500.0) == ((16, 5.04), True)
 
 
-def test_choice_breaks_a_swing_tie_on_access():
+@pytest.mark.parametrize("order", [1, -1])
+def test_closest_to_the_swing_limit_when_none_is_within(order):
+    results = {
+        (16, 10.08): corners((120, 150, 95), swing=640),  # under the floor
+        (16, 5.04): corners((300, 250, 180), swing=660),
+        (16, 2.52): corners((500, 450, 300), swing=700),
+    }
+    items = list(results.items())[::order]
+    assert replica.choose(dict(items), offset_worst_mv=100.0) == ((16, 5.04), False)
+
+
+def test_swing_limit_holds_at_every_corner():
+    one_corner_over = corners((300, 300, 300), swing=500)
+    one_corner_over["ss_cold"]["bitline_swing_mv"] = 650
+    results = {(16, 2.52): one_corner_over, (16, 5.04): corners((200, 200, 200), swing=500)}
+    assert replica.choose(results, 30.0) == ((16, 5.04), True)
+
+
+def test_choice_breaks_a_split_tie_on_access():
     results = {(8, 1.26): corners((300, 300, 300), access=2.5),
                (8, 2.52): corners((300, 300, 300), access=2.1)}
-    assert replica.choose(results, 30.0) == (8, 2.52)
+    assert replica.choose(results, 30.0) == ((8, 2.52), True)
 
 
 def test_no_candidate_clears_the_floor():
-    assert replica.choose({(16, 1.26): corners((80, 200, 200))}, 30.0) is None
+    assert replica.choose({(16, 1.26): corners((80, 200, 200))}, 30.0) == (None, False)
 
 
 def test_read_figures_fail_on_missing_or_wrong_output():

@@ -95,7 +95,9 @@ def simulate(job, work):
     sys.path[:0] = [str(ROOT), str(ROOT / "verif")]
     from cocotb_tools.runner import get_runner
 
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_MODELS
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    models = Path(os.environ["PDK_ROOT"]) / CELL_MODELS
     runner = get_runner("icarus")
     runner.build(
         sources=[models / "primitives.v", models / "sky130_fd_sc_hd.v", ROOT / job.source],

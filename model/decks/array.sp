@@ -55,11 +55,11 @@ idraw_bl xcol.bl 0 pwl(0 0 1.1n 0 1.15n {draw_current})
 idraw_blb xcol.blb 0 pwl(0 0 1.1n 0 1.15n {draw_current})
 
 * replica bitline capacitance, the same way; wl_en low keeps rwl off
-xrep 0 pre_n rtrip rwl vdd vddp 0 replica
+xrep 0 pre_n 0 rtrip rwl vdd vddp 0 replica
 idraw_rbl xrep.rbl 0 pwl(0 0 1.1n 0 1.15n {draw_current})
 
 * replica trip level: rbl of a second replica forced and swept
-xtrip 0 vdd trip_out trip_rwl vdd vddp 0 replica
+xtrip 0 vdd 0 trip_out trip_rwl vdd vddp 0 replica
 vforce xtrip.rbl 0 {vdd}
 
 .param draw_current = 20u draw_top = 0.1 draw_bottom = 0.4

@@ -18,11 +18,11 @@ ra0 a0_src a0 50
 xgate clk vdd 0 0 vdd vdd pclk sky130_fd_sc_hd__dlclkp_4
 xheader 0 0 vdd vddp header
 xcontrol pclk ce 0 a0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rtrip rwl 0 al0 al1 al2 al3
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wl_en pre_n we_en sae ld vddp vdd 0 control
-xdecoder al0 al1 al2 al3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wl_en pre_n we_en sae cut ld ld_n vddp vdd 0 control
+xdecoder al0 al1 al2 al3 wl_en cut 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vddp vdd 0 row_decoder
-xreplica wl_en pre_n rtrip rwl vdd vddp 0 replica
-xclamps wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl we_en 0 0 clamps
+xreplica wl_en pre_n 0 rtrip rwl vdd vddp 0 replica
+xclamps we_en 0 0 clamps
 
 * loads of the selected row and of the column controls, bitlines held at vdd
 xrow0 vdd vdd wl1 vdd 0 bitcell
@@ -86,10 +86,23 @@ xbit13 second first sae q13 vddp vdd 0 sensed_bit
 xbit14 first second sae q14 vddp vdd 0 sensed_bit
 xbit15 second first sae q15 vddp vdd 0 sensed_bit
 
-* output block; each dout carries 10 fF of wire and the reader flip-flop's D pin, 1.68 fF
-xoutput q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ld 0 0
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ vddp vdd 0 output
+* output bits; each dout carries 10 fF of wire and the reader flip-flop's D pin, 1.68 fF
+xout0 q0 ld ld_n 0 0 dout0 vddp vdd 0 output_bit
+xout1 q1 ld ld_n 0 0 dout1 vddp vdd 0 output_bit
+xout2 q2 ld ld_n 0 0 dout2 vddp vdd 0 output_bit
+xout3 q3 ld ld_n 0 0 dout3 vddp vdd 0 output_bit
+xout4 q4 ld ld_n 0 0 dout4 vddp vdd 0 output_bit
+xout5 q5 ld ld_n 0 0 dout5 vddp vdd 0 output_bit
+xout6 q6 ld ld_n 0 0 dout6 vddp vdd 0 output_bit
+xout7 q7 ld ld_n 0 0 dout7 vddp vdd 0 output_bit
+xout8 q8 ld ld_n 0 0 dout8 vddp vdd 0 output_bit
+xout9 q9 ld ld_n 0 0 dout9 vddp vdd 0 output_bit
+xout10 q10 ld ld_n 0 0 dout10 vddp vdd 0 output_bit
+xout11 q11 ld ld_n 0 0 dout11 vddp vdd 0 output_bit
+xout12 q12 ld ld_n 0 0 dout12 vddp vdd 0 output_bit
+xout13 q13 ld ld_n 0 0 dout13 vddp vdd 0 output_bit
+xout14 q14 ld ld_n 0 0 dout14 vddp vdd 0 output_bit
+xout15 q15 ld ld_n 0 0 dout15 vddp vdd 0 output_bit
 cw0 dout0 0 11.68f
 cw1 dout1 0 11.68f
 cw2 dout2 0 11.68f
