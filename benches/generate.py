@@ -105,8 +105,8 @@ MACRO_PORTS = ("clk ce we a0 a1 a2 a3 " + " ".join(f"din{i}" for i in range(BITS
 def header(title, schedule, stop_ns, saves, discharge=None, step_ns=0.5, dut=None,
            flops=None):
     """flops: the inputs that come from the pipeline's flip-flops on clk, every one
-    when None; the others come from sources."""
-    """discharge: None, or a list of (start, end) windows in ns, beyond the
+    when None; the others come from sources.
+    discharge: None, or a list of (start, end) windows in ns, beyond the
     operating point, in which vddp is pulled to ground."""
     names = ["ce", "we"] + [f"a{i}" for i in range(4)] + [f"din{i}" for i in range(BITS)] + ["sleep"]
     flops = names if flops is None else flops
@@ -368,7 +368,7 @@ def write():
 
 WAKE_WORD = 3
 WAKE_DATA = 0xA5A5
-WAKE_SLEEP_EDGE = 16
+WAKE_SLEEP_EDGE = 14
 
 
 def wakeup():
@@ -380,7 +380,7 @@ def wakeup():
     schedule.hold_sleep(down, WAKE_SLEEP_EDGE + 1, 1)
     for edge in range(WAKE_SLEEP_EDGE + 1, schedule.edges):
         schedule.ce[edge], schedule.addr[edge] = 1, WAKE_WORD
-    stop = edge_ns(WAKE_SLEEP_EDGE + 8)
+    stop = edge_ns(WAKE_SLEEP_EDGE + 6)
     # the small header is off from entry edge 4 on
     window = (edge_ns(down + 4) + 1, edge_ns(WAKE_SLEEP_EDGE) - 2)
     lines = header("wake-up from power-down to the first correct read", schedule, stop,

@@ -17,17 +17,22 @@ import pathlib
 import re
 import sys
 
-CONFIGS = ["linestore", "bitcell", "column"]
+CONFIGS = ["linestore", "bitcell", "column", "decoder", "replica", "output_bit", "core"]
 
-# The view each row is simulated on. The column is drawn, so every bench that
-# holds a column simulates its extraction; the other blocks are schematics.
-MACRO = "extracted column, other blocks schematic"
+# The view each row is simulated on. Every drawn tile is simulated as its
+# extraction; control, sense enable, the clamps, header and sequencer are
+# schematics until they are drawn.
+MACRO = "extracted core tiles, control and power-down blocks schematic"
+READ_PATH = "extracted decoder, replica, critical column and output bits, 15 columns as loads, control schematic"
 VIEWS = {
     "store_return_typical": MACRO,
     "store_return": MACRO,
-    "read_access": "extracted critical column, 15 columns as loads, periphery schematic",
-    "read_access_stretch": "extracted critical column, 15 columns as loads, periphery schematic",
-    "sensing_signal": "extracted critical column, 15 columns as loads, periphery schematic",
+    "read_access": READ_PATH,
+    "read_access_stretch": READ_PATH,
+    "sensing_signal": READ_PATH,
+    "read_swing": READ_PATH,
+    "write_readback": READ_PATH,
+    "write_flip_margin": READ_PATH,
     "read_snm": "extracted cell",
     "read_snm_sf_hot": "extracted cell",
     "read_snm_sf_hot_1v98": "extracted cell",
@@ -41,8 +46,14 @@ VIEWS = {
     "power": MACRO,
     "power_budget": MACRO,
     "column_area": "layout",
-    "column_read": "extracted column",
-    "column_margin": "extracted column",
+    "column_read": "extracted column, predecoder, decoder rows and replica, sense enable schematic",
+    "column_margin": "extracted column, predecoder, decoder rows and replica, sense enable schematic",
+    "decoder_wordline": "extracted row decoder, extracted cells as loads",
+    "decoder_wrong_row": "extracted row decoder, extracted cells as loads",
+    "replica_trip": "extracted replica",
+    "output_dout": "extracted output bit",
+    "core_trip": "extracted core",
+    "core_area": "layout",
     "model_agreement": "model against the extracted critical column",
     "sense_offset_sigma": "extracted sense amplifier",
     "sense_offset_mean": "extracted sense amplifier",
@@ -58,10 +69,10 @@ STRETCH = re.compile(r"^stretch row (\w+), ([a-z]+)[^:]*: (-?[0-9.]+(?:e-?[0-9]+
 VALUE = re.compile(r"^(-?[0-9.]+(?:e-?[0-9]+)?) (\S+) \(([^)]*)\)(?: at (\w+))?")
 
 
-def rows(folder):
+def rows(folder, configs=CONFIGS):
     """(config, name, status, value, unit, limit, corner) for every spec item."""
     found = []
-    for config in CONFIGS:
+    for config in configs:
         path = pathlib.Path(folder, config, "report.json")
         if not path.exists():
             raise SystemExit(f"results: no report at {path}")

@@ -24,6 +24,17 @@ proc put {cell x y} {
     getcell $cell child 0 0 parent [u $x] [u $y]
 }
 
+# centre x of a block's label, in um of the core, for a block placed at x0
+proc pin_x {cell name x0} {
+    load $cell
+    box values 0 0 0 0
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    load core
+    if {$x1 == 0 && $x2 == 0 && $y1 == 0 && $y2 == 0} {error "$cell has no label $name"}
+    return [expr {$x0 + ($x1 + $x2) / 400.0}]
+}
+
 # tiles
 put row_decoder $replica_x $band_y
 put replica $replica_x $band_y
@@ -43,15 +54,15 @@ foreach {y1 y2} {0.755 1.95 10.65 13.1} {
 }
 
 # wl_en and clamp of the decoder and the replica, joined under them
-set decoder_wl_en 8.6
-set replica_wl_en [expr {$replica_x + 1.965}]
+set decoder_wl_en [pin_x row_decoder wl_en $replica_x]
+set replica_wl_en [pin_x replica wl_en $replica_x]
 foreach x [list $decoder_wl_en $replica_wl_en] {
     rect metal2 [expr {$x - 0.13}] 7.2 [expr {$x + 0.13}] $band_y
     via2 $x 7.5
 }
 rect metal3 [expr {$decoder_wl_en - 0.185}] 7.335 [expr {$replica_wl_en + 0.185}] 7.665
-set decoder_clamp 11.22
-set replica_clamp [expr {$replica_x + 4.47}]
+set decoder_clamp [pin_x row_decoder clamp $replica_x]
+set replica_clamp [pin_x replica clamp $replica_x]
 rect metal4 [expr {$decoder_clamp - 0.2}] 6.0 [expr {$decoder_clamp + 0.2}] $band_y
 via3 $decoder_clamp 6.3
 rect metal2 [expr {$replica_clamp - 0.14}] 6.0 [expr {$replica_clamp + 0.14}] $band_y
@@ -72,8 +83,8 @@ via3 4.55 [expr {$band_y + 5.995}]
 # vss and vdd rails over the top, on every metal2 line that carries them
 set vss_rail [expr {$top + 0.5}]
 set vdd_rail [expr {$top + 1.3}]
-set vss_lines {3.9}
-set vdd_lines {6.43}
+set vss_lines [list [pin_x row_decoder vss $replica_x]]
+set vdd_lines [list [pin_x row_decoder vdd $replica_x]]
 for {set tile -1} {$tile < $bits} {incr tile} {
     set x0 [expr {$array_x + $tile * $pitch}]
     lappend vss_lines [expr {$x0 + 0.35}] [expr {$x0 + 5.65}]
@@ -94,16 +105,19 @@ proc port_at {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-foreach {name x} {al0 2.2 al1 5.3 al2 5.7 al3 6.7} {
+foreach name {al0 al1 al2 al3} {
+    set x [pin_x row_decoder $name $replica_x]
     port_at $name metal2 [expr {$x - 0.13}] $band_y [expr {$x + 0.13}] [expr {$band_y + 0.3}]
 }
 port_at wl_en metal3 [expr {$decoder_wl_en - 0.185}] 7.335 [expr {$decoder_wl_en + 0.115}] 7.665
-port_at cut metal4 9.8 $band_y 10.2 [expr {$band_y + 0.3}]
+set x [pin_x row_decoder cut $replica_x]
+port_at cut metal4 [expr {$x - 0.2}] $band_y [expr {$x + 0.2}] [expr {$band_y + 0.3}]
 port_at clamp metal3 [expr {$decoder_clamp - 0.19}] 6.135 [expr {$decoder_clamp + 0.11}] 6.465
 foreach {name y1 y2} {pre_n 26.475 26.805 hold_n 28.995 29.325 we_en 18.565 18.895 sae 16.535 16.935} {
     port_at $name metal3 0 [expr {$band_y + $y1}] 0.3 [expr {$band_y + $y2}]
 }
-port_at rtrip metal2 [expr {$replica_x + 4.81}] $band_y [expr {$replica_x + 5.09}] [expr {$band_y + 0.3}]
+set x [pin_x replica rtrip $replica_x]
+port_at rtrip metal2 [expr {$x - 0.14}] $band_y [expr {$x + 0.14}] [expr {$band_y + 0.3}]
 for {set bit 0} {$bit < $bits} {incr bit} {
     set x0 [expr {$array_x + $bit * $pitch}]
     port_at d$bit metal4 [expr {$x0 + 2.835}] 0 [expr {$x0 + 3.165}] 0.3

@@ -272,6 +272,17 @@ mcon $buf_x [expr {$lnb + $bufn_w / 2}]
 sym m1 0.22 [expr {$lnb + $bufn_w / 2 - 0.13}] $buf_x [expr {$lnb + $bufn_w / 2 + 0.13}]
 via1 0.35 [expr {$lnb + $bufn_w / 2}]
 
+# latch substrate tap
+# The wells above and below the latch NMOS run edge to edge, so in an array they shut this
+# strip off from every other tap. We tap it on the centre line and tie the tap to the
+# buffer sources' vss contacts with a metal1 bar.
+set ylt [expr {$lnb + $bufn_w / 2}]
+rect psd [expr {$mid - 0.18}] $lnb [expr {$mid + 0.18}] $lnt
+rect psc [expr {$mid - 0.085}] [expr {$lnb + 0.12}] [expr {$mid + 0.085}] [expr {$lnt - 0.12}]
+rect li [expr {$mid - 0.1}] [expr {$lnb + 0.04}] [expr {$mid + 0.1}] [expr {$lnt - 0.04}]
+mcon $mid $ylt rect
+rect m1 $buf_x [expr {$ylt - 0.13}] [expr {$width - $buf_x}] [expr {$ylt + 0.13}]
+
 # cross-coupling: out_l runs at ya to its own buffer gate and the right latch gates,
 # out_r at yb to the left latch gates and its own buffer gate
 proc cross {xs xo xg y d} {

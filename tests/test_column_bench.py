@@ -19,6 +19,7 @@ READ_PATH = """
 .subckt predecoder al0 al1 al2 al3 wl_en cut pl0_n pl1_n pl2_n pl3_n ph0_n ph1_n ph2_n ph3_n vwl vddp vdd vss
 .ends predecoder
 .subckt decoder_row ph_n pl_n cut vwl clamp wl vddp vdd vss
+rwl wl vss 1k
 .ends decoder_row
 .subckt replica wl_en pre_n clamp rtrip rwl vdd vddp vss
 brtrip rtrip 0 v = (v(wl_en) > 0.9) && (v(pre_n) > 0.9) ? 1.8 : 0
@@ -29,9 +30,9 @@ bcut cut 0 v = v(sae)
 .ends sense_enable
 .subckt bitcell bl blb wl vdd vss
 .ends bitcell
-.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0 m=1
 .ends sky130_fd_pr__nfet_01v8
-.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0 m=1
 .ends sky130_fd_pr__pfet_01v8
 """
 

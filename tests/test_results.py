@@ -30,9 +30,12 @@ def three_reports(folder):
     report(folder, "column", [("column_area", "pass", "471.24 um2 (reported)")])
 
 
+THREE = ["linestore", "bitcell", "column"]
+
+
 def test_rows_take_value_limit_and_corner(tmp_path):
     three_reports(tmp_path)
-    found = results.rows(tmp_path)
+    found = results.rows(tmp_path, THREE)
     assert ("linestore", "read_access", "pass", 2.365, "ns", "at most 5", "ss_cold") in found
     assert ("bitcell", "read_snm", "pass", 193.271, "mV", "at least 100", "ff_hot") in found
     assert not any(row[1] == "corners" for row in found)
@@ -47,7 +50,10 @@ def test_rows_take_value_limit_and_corner(tmp_path):
 def test_missing_report_fails(tmp_path):
     report(tmp_path, "linestore", [])
     with pytest.raises(SystemExit):
-        results.rows(tmp_path)
+        results.rows(tmp_path, THREE)
+    three_reports(tmp_path / "all")
+    with pytest.raises(SystemExit):
+        results.rows(tmp_path / "all")
 
 
 def test_crossing_without_its_mismatch_line_fails(tmp_path):
