@@ -2,9 +2,7 @@
 
 set bits 16
 set pitch 6.0
-# x of the replica column and of column 0, y of the array band (the output row is beneath)
-set replica_x 12.15
-set array_x 18.15
+# y of the array band, the output row beneath it
 set band_y 9.55
 set column_height 78.54
 
@@ -34,6 +32,14 @@ proc pin_x {cell name x0} {
     if {$x1 == 0 && $x2 == 0 && $y1 == 0 && $y2 == 0} {error "$cell has no label $name"}
     return [expr {$x0 + ($x1 + $x2) / 400.0}]
 }
+
+# The row decoder's right edge is its x = 0, so its width sets where the
+# replica column and column 0 start.
+load row_decoder
+select top cell
+set replica_x [expr {-[lindex [box values] 0] / 200.0}]
+set array_x [expr {$replica_x + $pitch}]
+load core
 
 # tiles
 put row_decoder $replica_x $band_y
@@ -70,7 +76,8 @@ via2 $replica_clamp 6.3
 rect metal3 [expr {$decoder_clamp - 0.19}] 6.135 [expr {$replica_clamp + 0.185}] 6.465
 
 # vddp: the output row's line to each column's metal4 straps, and the
-# decoder's own line to the band's lower vddp line
+# predecoder's vddp, which rises on metal4 at x 4.55 from its bottom edge, to
+# the band's lower vddp line
 foreach offset {0.45 5.55} {
     for {set bit 0} {$bit < $bits} {incr bit} {
         set x [expr {$array_x + $bit * $pitch + $offset}]
