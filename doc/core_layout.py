@@ -54,8 +54,9 @@ def main():
     for name, region in regions(layout).items():
         axes.add_patch(plt.Rectangle((region.left, region.bottom), region.width(), region.height(),
                                      fill=False, edgecolor="black", linewidth=0.8, linestyle="--"))
-        axes.text(region.left + region.width() / 2, region.top + 0.5, name, ha="center", va="bottom",
-                  fontsize=8, backgroundcolor="white")
+        axes.text(region.left + region.width() / 2, region.bottom + region.height() / 2, name,
+                  ha="center", va="center", rotation=90 if region.width() < 20 else 0, fontsize=8,
+                  bbox={"facecolor": "white", "edgecolor": "none", "pad": 1})
 
     figure.legend(handles=[Patch(facecolor=colour, alpha=opacity, edgecolor=colour, label=label)
                            for label, colour, opacity, _ in LAYERS],

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan found two more cases (R2-1 and R2-2). The first cut was then reviewed as netlists and waveforms and rerun at crossings of the specification's ranges (R3-1 to R3-9). Each finding below names the failing case, its severity, what was changed, and the row or bench that now covers it. Rows are those of the project's sign-off configuration.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan found two more cases (R2-1 and R2-2). The first cut was then reviewed as netlists and waveforms and rerun at crossings of the specification's ranges (R3-1 to R3-9), and the drawn column and the plan for drawing the rest of the core were reviewed the same way (R4-1 to R4-10). Each finding below names the failing case, its severity, what was changed, and the row or bench that now covers it. Rows are those of the project's sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,53 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - high
      - The whole-macro decks take their operating point from a transient, the access deck is the read path alone with one drawn column, the retention bench pulls ``vddp`` down before its window instead of waiting for leakage, and every time-out is at least twice the bench's measured time.
      - CI time in the README
+   * - R4-1
+     - A read's wordline fell about 0.4 ns after ``sae``, because ``wl_en`` reached it through the predecoder, the row's NOR and two driver inverters, so the read bitline swung 1.2 V where the amplifier had decided at under 0.4 V.
+     - medium
+     - On a read, ``cut`` rises beside ``sae`` from the sense-enable driver. Each decoder row has a cut NMOS on its wordline, and a shared header PMOS takes the drivers' supply ``vwl`` away, so the wordline falls 68 to 104 ps after ``cut`` (decoder bench, extracted row decoder). The replica's own row is never cut, so precharge still returns two gates after ``rwl`` falls. The swing is now the split at ``sae`` plus the amplifier's kickback, and stays above the project's 600 mV at the fast corners after three attempts (design failures, Read bitline swing).
+     - project row read_swing (access bench, every corner), on signoff/pending; decoder bench's cut_ns; power and power_budget
+   * - R4-2
+     - The column configuration timed ``sae`` with per-corner delays copied from an earlier access run.
+     - medium
+     - The column bench raises its wordlines through the drawn predecoder and decoder rows and takes ``sae`` from the drawn replica and the sense-enable driver in the same run, with the other columns' cells and amplifiers as their load. The copied delays are gone.
+     - column_read and column_margin, 40 samples at every corner (signoff/column.toml)
+   * - R4-3
+     - The crossings were last run before the benches' inputs moved to sources.
+     - low
+     - ``make crossings`` was run again on the drawn core, and every figure is in the datasheet with its run.
+     - datasheet, Crossings
+   * - R4-4
+     - The sizing tool's area term was fitted to a cell that was never drawn (2.08 by 4.40 um against the drawn 6.00 by 3.05 um).
+     - medium
+     - The term follows the layout script's geometry as a function of the sizes. Run again under it, the optimizer picks a shorter cell (design failures, The sizing tool's area term).
+     - tests/test_sizing_area.py, which draws the cell with Magic at three sets of sizes and holds the term within 2% of each GDS
+   * - R4-5
+     - A replica column at the far end of the core would join the 16 row wordlines, which run edge to edge on metal3.
+     - high
+     - The replica column sits between the row decoder and column 0. Its cells' gates join a vertical metal2 ``rwl``, and the row wordlines pass over it on metal3.
+     - LVS of the core (signoff/core.toml) and its core_trip row; replica_trip
+   * - R4-6
+     - The Makefile ran the configurations one after another, so a further configuration added its whole time to CI.
+     - high
+     - The configurations run side by side, linestore with the jobs that memory allows and every other one with two.
+     - CI time in the README
+   * - R4-7
+     - The sequencer's flow die (60 by 60 um) is far larger than its cells need.
+     - medium
+     - Not done yet. The die is to be sized from the sequencer's cells when it is placed in the macro's corner with control.
+     - none yet
+   * - R4-8
+     - If a write's wordline were cut early like a read's, the cell would have 0.1 to 0.3 ns with its bitline low at fs, 1.62 V, -40 C, and no row would see it.
+     - medium
+     - Only reads are cut. The write bench writes both data values through the control's own pulses and reads them back, under mismatch, and measures each written cell's flip against its wordline's fall.
+     - project rows write_readback and write_flip_margin, 8 samples at fs, 1.62 V, -40 C and at ss_cold
+   * - R4-9
+     - The plan expected 230 uW after the read path's repair, where about 275 uW is what it can reach.
+     - low
+     - The power row was measured again with the cut, and power_budget keeps its best figure.
+     - power and power_budget
+   * - R4-10
+     - Tool locations fell back to this machine's install paths.
+     - low
+     - .ci/run sets PDK_ROOT and FLOW_HOME once. The Makefile, the flow script, the sizing tool, the sequencer's scripts and the plot script stop with a clear message when either is unset.
+     - tests/test_sizing_kit.py; CI on a clean clone

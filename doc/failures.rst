@@ -51,6 +51,46 @@ Late and slow ``sae``
 Replica cells out of step with the bitcell
    The replica column was drawn with the first-cut cell sizes, and the bitcell was then resized by the sizing tool, so the replica no longer tracked the cell it stands for. The replica's cells now carry the chosen sizes, and a test holds them equal to the bitcell's.
 
+Array core
+----------
+
+Read bitline swing past the project's 600 mV
+   The read's wordline now falls with ``sae``: a cut NMOS on each wordline, gated by ``cut`` from the sense-enable driver, pulls it down while a shared 12 um header takes the drivers' supply ``vwl`` away. The access bench then printed a read swing of 703 mV at tt with a 1 um cut device (attempt 1), and 597 mV at tt but 696 mV at ff_hot with a 3 um cut device and a 3/6 um ``cut`` driver (attempt 2, ``signoff sim signoff/linestore.toml access``, decoder and replica schematic). A waveform of the ff_hot read showed why: the wordline is off within one gate of ``sae``, but the bitline was still 370 mV below its level at ``sae`` when precharge returned, and the other bitline, whose cell does not pull, had fallen 300 mV too. That is the StrongARM's kickback, the channel charge of its 1.96/0.52 input pair drawn from the bitlines when the tail turns on, about 0.33 V on a bitline at 1.98 V. A sweep of the replica's trip inverter from 2.52 to 10.08 um (attempt 3, ``python3 -m sizing replica --counts 16 --trip-widths 2.52,3.78,5.04,7.56,10.08``, run ``replica_swing``) moved ``sae`` earlier until the trip point stopped moving: the largest swing went from 697 to 663 mV, all of it at ff_hot, with a split of 337 mV there and the kickback on top. The sizing tool now holds the swing as a constraint and, where no candidate meets it, takes the one closest to it within the replica tile (3.1 um, run ``replica_final``, 655 mV at ff_hot on the schematic replica). The row read_swing stays on signoff/pending with its best figure. Closing it needs less kickback, for example an amplifier isolated from the bitlines once it fires, not a timing move.
+
+Latch-up taps in an array of columns
+   A single column passed Magic's full rules, but 16 columns side by side gave 97 LU.2 marks ("N-diff distance to P-tap must be < 15.0um") in the interior columns' sense amplifiers. Magic grows a tap's reach in steps that may not cross an n-well, and the amplifier's two n-wells run edge to edge, so in an array they closed the latch NMOS strip off from every tap, while a single column reached one around its own edge. A tap tied to ``vss`` now sits on the centre line of that strip.
+
+Wells of neighbouring tiles too close
+   The predecoder's wells end 0.1 um from its right edge and the replica's start 0.9 um into its tile, 1.0 um apart against the 1.27 um rule (nwell.2a in the core's DRC). Both wells are on ``vdd``, so the core's script fills the gap and joins them.
+
+The replica sized with no wire on its bitline
+   Drawn, the replica tripped later than its schematic had: with the extracted replica and the schematic decoder the read split at tt went from 332 mV to 660 mV (access bench). The drawn replica bitline carries 16 cells' contacts and the trip inverter's wider PMOS, and the schematic's 7.7 fF estimate was low. The row decoder's extraction slowed the main wordline by a similar amount, which brought the split at tt back to 377 mV (access bench, every core tile extracted).
+
+Wordline load taken as the access devices alone
+   The first column bench with the replica loaded its two wordlines with the other 15 columns' access devices only. The split came out at 500 mV against 290 mV with whole extracted cells, because the cells' wordline wiring is about a third of a row's load and the lighter wordline rose 50 ps earlier, at a level where the cell current grows fast. The bench loads its wordlines with whole extracted cells.
+
+The model's replica length read from a schematic
+   The model counts the replica cells that pull the replica bitline from the netlist it simulates. With the replica drawn, that netlist is flat, and the count found none. It now also counts, in a flat netlist, nodes that an NMOS on ``vdd`` holds at ``vss`` and an NMOS on ``rwl`` joins to ``rbl``.
+
+The sizing tool's area term and the drawn cell
+   The area term was fitted to a cell that was never drawn: for the chosen sizes it gave 2.08 by 4.40 um, while the drawn cell is 6.00 by 3.05 um. It now follows the layout script: the height from the three device lengths and their contact rows, and the 6.00 um pitch, which widens only once the pull-down or access diffusion would come within the diffusion-to-tap spacing of the cell's edge tap. A test draws the cell with Magic at the chosen sizes and at two other sets of lengths and holds the term within 2% of each GDS (0% at all three). Run again under the true term with the same seed and budget (``python3 -m sizing optimise --blocks cell --folder optimise_cell_true_area --processes 3``, 264 evaluations), the optimizer's choice changes: pull-down 0.57/0.17, access 0.62/0.36, pull-up 0.53/0.25, a cell of 6.00 by 2.70 um (16.2 um2 against 18.3 um2), with every limit of the tool met (read SNM 227 mV at sf_cold, write trip 433 mV at fs_hot, leakage 0.96 nA at fs_hot). The new choice shortens the cell row pitch that every drawn tile of the core follows, so it was not taken in this step, and the cell stays at 0.45/0.28, 0.42/0.42 and 0.45/0.72.
+
+Tcl's integer division in a drawn test size
+   The first area test wrote a length of 1 um into the layout script as ``1``, and the script's ``$pu_l / 2`` then divided integers, so Magic drew the cell 0.3 um short. The test writes every size with decimals.
+
+Crosstalk between the predecode lines
+   The first drawn row decoder put its eight predecode lines 0.42 um apart, about 8 fF from each neighbour. A falling ``ph`` line dragged its weakly held neighbour, and the line being deselected stalled, so a wrong row rose to 86% of the supply at sf_cold and 24% at ss_cold (decoder bench), against 0.9% on the schematic. Moving the line-to-line coupling to ground in the extracted netlist gave 1.05%, which showed it was crosstalk. Shields at a 0.8 um pitch alone made it worse (76%), since each line then carried about 26 fF, and a schematic test found that the decoder fails past about 20 fF a line. The drawn rows now have ``vss`` shields between the lines, the low predecode lines on the outside and the high ones next to the NOR, with short stubs, and the high predecoder's NAND2 PMOS are 0.84 um instead of the minimum, so that a deselected line is restored before ``wl_en`` rises. The worst wrong row is now about 1.2% of the supply.
+
+Drawing the tiles
+   The design-rule and LVS failures met while drawing the new tiles, each fixed in its script:
+
+   - The PMOS generator's well reaches 0.31 um past the diffusion, so two rows' wells stood 1.17 um apart (nwell.2a). Each row has one well band, and each PMOS keeps its own well cut back to 0.18 um, because a PMOS with no well in its own cell is read back from the GDS as a tap.
+   - Poly contacts need 0.235 um to p-diffusion (licon.9 with psdm.5a). The PMOS gate contacts sit 0.32 um off the diffusion, as in the write driver, and the decoder row's two input pads sit between its N and P rows.
+   - A two-finger generated device draws gate contacts at both ends even when asked not to, and in the replica they landed on a local-interconnect link and shorted ``rwl`` to ``vss``. Each finger is a one-finger device, with the fingers sharing their contact rows.
+   - Minimum-area, enclosure and spacing faults on li, metal1 and poly at single vias and pads in the replica and the output bit (li.5, li.6, met1.2, met1.5, poly.2). The pads were widened, shortened or dropped.
+   - An implant sliver between a tap and a NOR PMOS in the decoder row (psdm.2). The tap moved down 0.04 um.
+   - The output bit's ``q`` via sat under the column's ``bl`` line across the tiles' joint (met2.2). ``vddp`` moved directly above ``ld``, and the tile came to 9.55 um.
+
 Power-down domain
 -----------------
 

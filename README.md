@@ -2,7 +2,7 @@
 
 achroma-linestore is a 16-word by 16-bit 6T SRAM hard macro on SKY130 for a monochrome image-sensor chip. It holds the defect-pixel table that the readout pipeline reads on every row, so it must read within 5 ns from 1.62 V to 1.98 V and from -40 C to 125 C. Between frames it gates its periphery supply while the array keeps its data on the always-on supply.
 
-The circuits are SPICE subcircuits on the kit's nfet_01v8 and pfet_01v8, one block a file. The power sequencer is SystemVerilog, synthesised to sky130_fd_sc_hd and simulated on the kit's cell transistors inside the macro. Cell ratios, the sense amplifier's devices and the replica's length and trip point come from automatic characterization: figures measured in ngspice .control blocks at all five corners and at the crossings that limit the cell, a differential-evolution optimizer over the worst-corner figures, and a sweep of the replica on the extracted column (sizing/). One full column (16 cells, precharge, bitline hold, write driver and sense amplifier) is drawn with the kit's device generators in Magic, and every bench simulates its extracted netlist. A Python model (model/) predicts access time and read-error probability from block benches run at each corner, and is held to the extracted column within 15%.
+The circuits are SPICE subcircuits on the kit's nfet_01v8 and pfet_01v8, one block a file. The power sequencer is SystemVerilog, synthesised to sky130_fd_sc_hd and simulated on the kit's cell transistors inside the macro. Cell ratios, the sense amplifier's devices and the replica's length and trip point come from automatic characterization: figures measured in ngspice .control blocks at all five corners and at the crossings that limit the cell, a differential-evolution optimizer over the worst-corner figures, and a sweep of the replica against the read's split and bitline swing (sizing/). The array core is drawn with the kit's device generators in Magic as tiles that abut: the row decoder (16 rows with their wordline drivers, read cut and clamps, and the predecoders beneath), the replica column, 16 columns (16 cells, precharge, bitline hold, write driver and sense amplifier) and an output bit under each column. Every bench simulates the tiles' extracted netlists, and the assembled core has its own DRC, LVS and extraction. Control, the header and the sequencer are not drawn yet. A Python model (model/) predicts access time and read-error probability from block benches run at each corner, and is held to the extracted column within 15%.
 
 ## Block diagram
 
