@@ -170,7 +170,7 @@ xdut clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din
 set num_threads=1
 optran 0 0 0 100p 2n 0
 save clk vdd sleep dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xdut.sae xdut.wl1 xdut.xcol0.bl xdut.xcol0.blb xdut.xcol1.bl xdut.xcol1.blb xdut.xcol2.bl xdut.xcol2.blb xdut.xcol3.bl xdut.xcol3.blb xdut.xcol4.bl xdut.xcol4.blb xdut.xcol5.bl xdut.xcol5.blb xdut.xcol6.bl xdut.xcol6.blb xdut.xcol7.bl xdut.xcol7.blb xdut.xcol8.bl xdut.xcol8.blb xdut.xcol9.bl xdut.xcol9.blb xdut.xcol10.bl xdut.xcol10.blb xdut.xcol11.bl xdut.xcol11.blb xdut.xcol12.bl xdut.xcol12.blb xdut.xcol13.bl xdut.xcol13.blb xdut.xcol14.bl xdut.xcol14.blb xdut.xcol15.bl xdut.xcol15.blb
-tran 0.1n 131n
+tran 0.2n 131n
 let half = v(vdd)[0]/2
 set halfv = $&half
 let matched = 0

@@ -198,7 +198,7 @@ def macro():
     schedule = macro_schedule()
     stop = edge_ns(schedule.reads[-1][0] + 1) + 1
     lines = header("store and return, checkerboard and inverse, 50 MHz", schedule, stop, [],
-                   discharge=[])
+                   discharge=[], step_ns=1.0)
     lines += read_check(schedule)
     return lines + [".endc", ".end"]
 
@@ -292,7 +292,7 @@ def access():
     saves = ["xdut.sae", "xdut.wl1"] + [f"xdut.xcol{bit}.{line}" for bit in range(BITS)
                                         for line in ("bl", "blb")]
     lines = header("read access and bitline split", schedule, stop, saves,
-                   step_ns=0.1, dut=read_path(), flops=())
+                   step_ns=0.2, dut=read_path(), flops=())
     lines += read_check(schedule)
     lines += access_lines(schedule, schedule.reads[1:])
     # wordline to sae on the last read, the timing that the column bench applies
@@ -344,7 +344,7 @@ def write():
     wordline = f"xdut.wl{WRITE_WORD}"
     saves = [wordline] + [node for bit in range(BITS) for node in written_nodes(bit)]
     lines = header("write under mismatch, both data values", schedule, stop, saves,
-                   step_ns=0.1, dut=read_path(), flops=())
+                   step_ns=0.2, dut=read_path(), flops=())
     lines += read_check(schedule)
     # Time from the cell's flip (q crossing qb) to the wordline's fall through
     # half the supply, least over every column and both flipping writes. A
@@ -385,7 +385,7 @@ def wakeup():
     window = (edge_ns(down + 4) + 1, edge_ns(WAKE_SLEEP_EDGE) - 2)
     lines = header("wake-up from power-down to the first correct read", schedule, stop,
                    ["vsup#branch", "xdut.pclk", "xdut.vddp", "xdut.hdr_large_n"], discharge=[window],
-                   step_ns=0.25, flops=("sleep",))
+                   step_ns=0.5, flops=("sleep",))
     t_release = edge_ns(WAKE_SLEEP_EDGE)
     lines += ["let highv = v(vdd)[0]*0.9", "set highvv = $&highv",
               f"meas tran sleep_fall when v(sleep)=$halfv fall=1 td={t_release - 1:g}n"]
@@ -475,7 +475,7 @@ def power():
     start, stop = edge_ns(first), edge_ns(first + POWER_CYCLES)
     saves = ["vsup#branch"] + [f"vm_dout{bit}#branch" for bit in range(BITS)]
     lines = header("average supply power, alternating read and write", schedule, stop + 1, saves,
-                   discharge=[], step_ns=0.25, flops=("sleep",))
+                   discharge=[], step_ns=0.5, flops=("sleep",))
     lines += read_check(schedule)
     lines += [f"meas tran ivdd avg i(vsup) from={start:g}n to={stop:g}n", "let qload = 0"]
     # The charge the supply gives a pin's load is its capacitance times each

@@ -127,7 +127,7 @@ xdischarge xdut.vddp discharge 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as
 set num_threads=1
 optran 0 0 0 100p 2n 0
 save clk vdd sleep dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vsup#branch vm_dout0#branch vm_dout1#branch vm_dout2#branch vm_dout3#branch vm_dout4#branch vm_dout5#branch vm_dout6#branch vm_dout7#branch vm_dout8#branch vm_dout9#branch vm_dout10#branch vm_dout11#branch vm_dout12#branch vm_dout13#branch vm_dout14#branch vm_dout15#branch
-tran 0.25n 471n
+tran 0.5n 471n
 let half = v(vdd)[0]/2
 set halfv = $&half
 let matched = 0

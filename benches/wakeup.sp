@@ -127,7 +127,7 @@ xdischarge xdut.vddp discharge 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as
 set num_threads=1
 optran 0 0 0 100p 2n 0
 save clk vdd sleep dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vsup#branch xdut.pclk xdut.vddp xdut.hdr_large_n
-tran 0.25n 410n
+tran 0.5n 410n
 let half = v(vdd)[0]/2
 set halfv = $&half
 let highv = v(vdd)[0]*0.9

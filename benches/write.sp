@@ -170,7 +170,7 @@ xdut clk ce we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din
 set num_threads=1
 optran 0 0 0 100p 2n 0
 save clk vdd sleep dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xdut.wl1 xdut.xcol0.xa.q xdut.xcol0.xa.qb xdut.xcol1.xa.q xdut.xcol1.xa.qb xdut.xcol2.xa.q xdut.xcol2.xa.qb xdut.xcol3.xa.q xdut.xcol3.xa.qb xdut.xcol4.xa.q xdut.xcol4.xa.qb xdut.xcol5.xa.q xdut.xcol5.xa.qb xdut.xcol6.xa.q xdut.xcol6.xa.qb xdut.xcol7.xa.q xdut.xcol7.xa.qb xdut.xcol8.xa.q xdut.xcol8.xa.qb xdut.xcol9.xa.q xdut.xcol9.xa.qb xdut.xcol10.xa.q xdut.xcol10.xa.qb xdut.xcol11.xa.q xdut.xcol11.xa.qb xdut.xcol12.xa.q xdut.xcol12.xa.qb xdut.xcol13.xa.q xdut.xcol13.xa.qb xdut.xcol14.xa.q xdut.xcol14.xa.qb xdut.xcol15.xcell1_q xdut.xcol15.xcell1_qb
-tran 0.1n 131n
+tran 0.2n 131n
 let half = v(vdd)[0]/2
 set halfv = $&half
 let matched = 0

@@ -107,7 +107,7 @@ A read accepted at entry edge 1 still reaches ``dout`` before edge 2. A change o
 Characteristics
 ---------------
 
-Figures are from the ``signoff run`` of commit cf26e73 (2026-12-26, inside .ci/run in a fresh clone with an empty HOME; the rows are typed out by ``python3 doc/results.py --rst``) unless a line names another run. The column (cells, precharge, bitline hold, write driver and sense amplifier) is drawn, and every bench simulates its extracted netlist. The decoder, control, replica, output stage, header and sequencer are schematics with estimated wire loads, on transistors. Their repeated structures are leaf subcircuits written once: the input latch (22 in the control block, with a data buffer on each of the 16 data inputs), the decoder row (16 in the decoder and one in the replica), the output bit (16) and the replica cell (16), so a size changed in a leaf applies to every instance.
+Figures are from the ``signoff run`` of commit COMMIT (2026-12-26, inside .ci/run in a fresh clone with an empty HOME; the rows are typed out by ``python3 doc/results.py --rst``) unless a line names another run. The array core is drawn as tiles (the row decoder with its predecoders, the replica column, 16 columns and an output bit under each), and every bench simulates the tiles' extracted netlists. Control (with its sense-enable driver), the clamp on ``we_en``, the header and the sequencer are schematics with estimated wire loads, on transistors. Their repeated structures are leaf subcircuits written once: the input latch (22 in the control block, with a data buffer on each of the 16 data inputs), the decoder row (16 in the decoder and one in the replica), the output bit (16) and the replica cell (16), so a size changed in a leaf applies to every instance.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,11 @@ Figures are from the ``signoff run`` of commit cf26e73 (2026-12-26, inside .ci/r
 
 Store and return of a checkerboard and its inverse in all 16 words at 50 MHz ends with no bit error at every corner. Data read back after power-down at ff_hot matches, and so does a word written before power-down and read first after wake-up.
 
-The column bench reads both data values through the sense amplifier on the drawn column with the cells and the amplifier under mismatch (40 samples at each corner). It applies the wordline-to-``sae`` delay that the access bench measures at the same corner, and finds each sample's own amplifier offset from a ladder of forced bitline differences in 8 mV steps.
+The column bench reads both data values through the sense amplifier on the drawn column with the cells and the amplifier under mismatch (40 samples at each corner). Its wordlines rise through the drawn predecoder and decoder rows, and ``sae`` comes from the drawn replica and the sense-enable driver in the same run, with the other 15 columns' cells and amplifiers as their load. It then finds the sample's own amplifier offset by bisection of forced bitline differences, four decisions over -64 to 64 mV, to 4 mV.
+
+A read's wordline falls with ``sae``. The sense-enable driver raises ``cut`` beside ``sae``, and in each decoder row a cut NMOS pulls the wordline down while a header shared by the 16 rows takes the drivers' supply away, 68 to 104 ps after ``cut`` (decoder bench). The replica's own wordline is not cut, so precharge returns two gates after it falls, once the amplifiers have resolved. A write keeps its whole wordline pulse. The read's bitline swing (read_swing) is the split at ``sae`` plus the amplifier's kickback, the channel charge its input pair draws from the bitlines when it fires, and stays above the project's 600 mV at the fast corners (Known limits).
+
+The write bench writes a word twice with opposite data through the control's own pulses on the drawn core, so that every cell flips, and reads it back after each write. It runs under 8 mismatch samples at fs, 1.62 V, -40 C, the hardest write, and at ss_cold, the slowest pulse, and measures in every column the time from the written cell's flip (``q`` crossing ``qb``) to its wordline's fall.
 
 Behavioural model
 -----------------
@@ -288,7 +292,7 @@ The model (model/) predicts a read's access time and its read-error probability 
      - 32 extracted sense amplifiers, each its own mismatch draw
      - each amplifier's offset by bisection, their mean and sigma
    * - access (benches/access.sp)
-     - the extracted critical column with 15 columns as loads, decoder and replica schematic
+     - the extracted decoder, replica, critical column and output bits, with 15 columns as loads
      - clock to the last ``dout`` bit, the split at ``sae``
 
 The model then computes, for the last bit of a read of a word whose every bit toggles,
@@ -583,19 +587,45 @@ At tt, 1.8 V, 27 C, with reads and writes alternating at 50 MHz, a read cycle dr
 Area
 ----
 
-The column is 6.0 um wide and 78.54 um tall (471.24 um2, ``column.area_um2`` from the column configuration). From the bottom it stacks the sense amplifier (19.3 um), write driver (6.95 um), precharge (3.10 um), bitline hold (1.80 um) and 16 bitcells of 6.0 um by 3.05 um (18.3 um2). The input pair, latch, reset devices and buffers of the sense amplifier are drawn mirror-symmetric about the column's centre line.
+The array core is 116.80 um wide and 89.59 um tall (10,464 um2, ``core.area_um2`` from the core configuration). The tiles abut, each carrying its own long wires: the wordlines on metal3 across the replica column and the columns, the bitlines on metal2 down each column, and ``sae``, ``we_en``, ``pre_n``, ``hold_n`` and ``vddp`` on metal3 across the band of column periphery, through the replica column and the predecoder. The core's own script adds only the joins of ``wl_en`` and ``clamp`` under the decoder and the replica, ``vddp`` between the output row and the columns, the ``vdd`` and ``vss`` rails along the top, a well fill between the predecoder and the replica, and the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - Width x height, um
+     - Placed
+   * - row decoder (16 decoder rows of 3.05 um over the predecoder)
+     - 14.80 x 78.54
+     - left of the replica column
+   * - replica column (16 replica cells, driver, precharge, trip inverter)
+     - 6.00 x 78.54
+     - between the row decoder and column 0
+   * - column (sense amplifier 17.89, write driver 6.95, precharge 3.10, bitline hold 1.80, 16 bitcells of 3.05)
+     - 6.00 x 78.54
+     - 16 side by side
+   * - output bit
+     - 6.00 x 9.55
+     - one under each column
+
+The bitcell is 6.0 um by 3.05 um (18.3 um2). The input pair, latch, reset devices and buffers of the sense amplifier are drawn mirror-symmetric about the column's centre line, with a substrate tap on that line between the latch NMOS.
+
+.. figure:: img/core_layout.png
+
+   The drawn core, from ``python3 doc/core_layout.py`` after ``make layout``.
 
 .. figure:: img/column_layout.png
 
-   The drawn column, from ``python3 doc/column_layout.py`` after ``make layout``.
+   One column, from ``python3 doc/column_layout.py`` after ``make layout``.
 
 Known limits
 ------------
 
-- The wordline falls about five gate delays after ``sae``, because the decoder's four stages follow ``wl_en``. The bitlines therefore move on after ``sae`` by a few hundred millivolts, and the split at ``sae`` is set mostly by the two-stage ``sae`` driver rather than by the replica.
+- A read's bitline swings the split at ``sae`` plus the sense amplifier's kickback, READSWING, above the project's 600 mV (signoff/pending). The wordline itself falls within one gate of ``sae``.
 - The replica bitline undershoots below ground when the replica wordline falls.
 - In the retention bench a bench transistor pulls ``vddp`` to ground after entry, and the current is averaged while ``vddp`` recovers from there. Left to leakage, ``vddp`` takes many microseconds to settle, and the off headers pass the most current when it is lowest.
-- The rows store_return, wake_up, power and retention simulate the drawn column but schematics for the other blocks.
+- The rows store_return, wake_up, power and retention simulate the drawn tiles of the core but schematics for control, the header and the sequencer, and no bench yet sees the wires between the tiles except the core's own (core_trip).
+- The column rows time their read with the sense-enable driver as a schematic, since it is part of control (signoff/pending).
 - Power at tt is 292 uW, within the 400 uW limit but above the project's own 250 uW budget (see Power).
 - The model reads low against the extracted column, by 3 to 7% at the five corners and by 1 to 8% over supply and temperature at tt (see Behavioural model).
 - The sequencer's ``hdr_large_n`` driver, a buf_1 into the large header's 1.5 pF gate, lies beyond its Liberty tables, so the flow's timing of that output is an extrapolation. The transistor-level wake-up bench times the real edge.

@@ -155,3 +155,9 @@ Measures that kept an old value
 
 The power bench subtracted the output loads four times over
    The power row excludes the output-pin loads, and the bench took their charge as the positive part of each ``dout`` meter's current. Under trapezoidal integration that current alternates in sign from one time step to the next around a capacitor's true current, and its positive part counted about 0.34 pC per bit where the load takes 0.06 pC, so the printed power was about 25 uW low, and changed by up to 46 uW between circuits that drew the same charge. The bench now takes each load's charge as its capacitance times every rise of the pin's voltage, which gives 292 uW at tt for the circuit that printed 264 uW. The bench-measurement test drives the pins with known steps and no load current.
+
+CI past its budget once the core was drawn
+   The first CI run with the drawn core (commit 954d068, in a fresh clone with an empty HOME) took 30.5 minutes and 136 CPU-minutes, against 30 and 120. By bench, from its run folders' file times: macro 48.4 CPU-minutes over five corners, model 20.9 over ten runs, write 15.2 over 16, column 15.2 over 200, wakeup 11.9, retention 8.2, access 4.0, power 3.2, the core 2.0, the two SNM benches 3.8, the decoder 1.7. The column bench had already been cut from 10.3 s to 4.1 s a run by finding the offset in four bisection steps instead of seven ladder steps and by loading its wordlines and ``sae`` with the other columns' devices in parallel (the split moved by 0.3%), and the decoder bench from 10.7 to 1.1 CPU-minutes the same way. The rest of the excess was the maximum time step: in the macro-level decks most time points were set by it, not by the circuit. A rerun of one deck at each step gave the same figures at a coarser one: access at ff_hot 1.4424 ns against 1.4423 ns and a split of 412.3 mV in both, at 0.2 ns instead of 0.1 ns (31 s instead of 44 s); write at fs, -40 C a flip margin of 0.766 ns against 0.764 ns at 0.25 ns; wakeup at ff_hot 81.264 ns in both and an in-rush of 1.604 mA against 1.602 mA at 0.5 ns instead of 0.25 ns (1,576 time points instead of 2,267); power at tt 310.0 uW against 309.8 uW at 0.5 ns; and store and return at tt no bit error at 1 ns instead of 0.5 ns. The access and write decks now step at most 0.2 ns, wakeup and power 0.5 ns, and store and return 1 ns. The column bench keeps 50 ps, because 0.1 ns moved its split by 6%, and the retention bench keeps 0.5 ns, because at 1 ns its standby current read 0.79 uA against 1.01 uA.
+
+The sequencer's flow under a parallel make
+   With the configurations run side by side, ``make`` passes its -j and -k to every command through MAKEFLAGS, and the stock flow's Makefile, started by the flow script, lost its floorplan SDC target ("No rule to make target ... 2_1_floorplan.sdc"), so the slack and route rows gave no value. The flow script now removes the parent make's variables before it starts the flow.

@@ -32,6 +32,10 @@ def environment():
     if not env.get("FLOW_HOME"):
         fail("FLOW_HOME is not set: point it at OpenROAD-flow-scripts' flow folder")
     env["TMPDIR"] = "/tmp"
+    # A parent make's -j and -k reach the flow through MAKEFLAGS, and the flow's
+    # Makefile is not safe in parallel: it lost its floorplan SDC target that way.
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(name, None)
     # The placer's idle threads spin on a busy machine: 22 s instead of 0.3 s for this block.
     env["OMP_WAIT_POLICY"] = "PASSIVE"
     return env

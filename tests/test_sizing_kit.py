@@ -71,3 +71,13 @@ def test_unset_flow_home_fails(monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(SystemExit, match="FLOW_HOME is not set"):
         run.environment()
+
+
+def test_flow_drops_a_parent_make_s_flags(monkeypatch):
+    from flow import run
+    monkeypatch.setenv("PDK_ROOT", "/nowhere")
+    monkeypatch.setenv("FLOW_HOME", "/nowhere")
+    monkeypatch.setenv("MAKEFLAGS", "-j8 -k -O")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    env = run.environment()
+    assert "MAKEFLAGS" not in env and "MAKELEVEL" not in env

@@ -98,9 +98,9 @@ Two commands:
 - `make` runs the main job, the store-and-return bench at the typical corner (`signoff sim signoff/linestore.toml macro --corner tt`).
 - `make check` builds the sequencer netlist and the layout, checks the generated benches, runs the tests and then `signoff run` on every configuration in signoff/.
 
-`make layout` draws the bitcell, precharge, bitline hold, write driver, sense amplifier and the column into build/layout with Magic. `make sequencer_bench` runs the sequencer's cocotb bench and reset test, and `make sequencer_flow` takes it through the OpenROAD flow. `make crossings` runs the benches where the specification's ranges cross outside the five corners, and `python3 doc/access_plot.py` runs the model over supply and temperature; neither is part of CI.
+`make layout` draws every tile (bitcell, precharge, bitline hold, write driver, sense amplifier, decoder row, predecoder, replica cell, output bit), assembles the column, the row decoder and the replica column from them, and places the core, all into build/layout with Magic. `make sequencer_bench` runs the sequencer's cocotb bench and reset test, and `make sequencer_flow` takes it through the OpenROAD flow. `make crossings` runs the benches where the specification's ranges cross outside the five corners, and `python3 doc/access_plot.py` runs the model over supply and temperature; neither is part of CI.
 
-The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice, Yosys, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts (under `FLOW_HOME`, default /opt/orfs/flow), Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on signoff/pending, with its reason.
+The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice, Yosys, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts under `FLOW_HOME`, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`. Both variables must be set (.ci/run sets them to this machine's install paths), and the Makefile and scripts stop when either is missing. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on signoff/pending, with its reason.
 
 Python packages (numpy, scipy, pytest, matplotlib, klayout and cocotb) are installed from PyPI by .ci/run.
 
@@ -108,14 +108,14 @@ Python packages (numpy, scipy, pytest, matplotlib, klayout and cocotb) are insta
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block, repeated structures (input latch, decoder row, output bit, replica cell) as leaves of their own, and the top level (linestore.spice) |
-| layout/ | one Magic script per drawn block, and the one that assembles the column |
+| cells/ | one SPICE subcircuit per block, repeated structures (input latch, decoder row, output bit, replica cell) as leaves of their own, the drawn core (core.spice) and the top level (linestore.spice) |
+| layout/ | one Magic script per drawn tile, the ones that assemble the column, the row decoder and the replica column, and the one that places the core |
 | rtl/ | the sequencer, its synthesis script and the script that types out its SPICE netlist |
 | verif/ | the sequencer's cocotb bench, its reset test and the script that runs both for `signoff` |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, hooks and the script that runs it and reads its reports |
 | model/ | the behavioural model: its equations, its block benches (model/decks) and its command bench, and the sequencer's reference walk |
-| benches/ | ngspice decks; the macro-level ones are typed out by benches/generate.py, the cell and column benches are written by hand |
+| benches/ | ngspice decks; the macro-level ones (macro, access, write, wakeup, retention, power) are typed out by benches/generate.py, the tile, column and core benches are written by hand |
 | sizing/ | the characterization and sizing tool, and the chosen sizes (chosen.json) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (linestore for the specification's rows, one for each drawn tile, the column and the core), the locked limits and the pending list |
 | tests/ | pytest tests; tests/cases holds inputs written here, tests/faults the planted faults |
-| doc/ | datasheet, budgets rebuilt from the device figures, design review, failures met during design, plots and their generators (doc/plots.py, doc/access_plot.py, doc/column_layout.py) |
+| doc/ | datasheet, budgets rebuilt from the device figures, design review, failures met during design, plots and their generators (doc/plots.py, doc/access_plot.py, doc/column_layout.py, doc/core_layout.py) |
