@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-# one signoff job per 5 GB of free memory, at most one per core: a macro-level
-# run holds about 3 GB after the kit's devices are expanded
-JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 5e6); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
+# one linestore job per 3.5 GB of free memory, at most one per core: a
+# macro-level run holds about 3 GB after the kit's devices are expanded
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3.5e6); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 
 # kit and flow locations come from the environment; .ci/run sets both
 ifeq ($(strip $(PDK_ROOT)),)
