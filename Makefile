@@ -5,9 +5,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-# one linestore job per 3.5 GB of free memory, at most one per core: a
-# macro-level run holds about 3 GB after the kit's devices are expanded
-JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3.5e6); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
+# one linestore job per 5 GB of free memory, at most one per core: a
+# macro-level run holds about 3 GB after the kit's devices are expanded, and
+# more of them side by side contend for memory (five took a quarter longer
+# each than two)
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 5e6); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 
 # kit and flow locations come from the environment; .ci/run sets both
 ifeq ($(strip $(PDK_ROOT)),)
@@ -59,8 +61,9 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # Configurations run side by side, each printing its report when it ends.
-# linestore takes the jobs that memory allows and every other one two.
-SIDE_JOBS ?= 2
+# linestore takes the jobs that memory allows and every other one a single
+# job, which the column's 200 short runs finish well within linestore's time.
+SIDE_JOBS ?= 1
 signoff: build
 	@$(MAKE) --no-print-directory -k -O -j $(words $(CONFIGS)) $(CONFIGS:signoff/%.toml=signoff-%)
 
