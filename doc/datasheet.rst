@@ -107,7 +107,7 @@ A read accepted at entry edge 1 still reaches ``dout`` before edge 2. A change o
 Characteristics
 ---------------
 
-Figures are from the ``signoff run`` of commit COMMIT (2026-12-26, inside .ci/run in a fresh clone with an empty HOME; the rows are typed out by ``python3 doc/results.py --rst``) unless a line names another run. The array core is drawn as tiles (the row decoder with its predecoders, the replica column, 16 columns and an output bit under each), and every bench simulates the tiles' extracted netlists. Control (with its sense-enable driver), the clamp on ``we_en``, the header and the sequencer are schematics with estimated wire loads, on transistors. Their repeated structures are leaf subcircuits written once: the input latch (22 in the control block, with a data buffer on each of the 16 data inputs), the decoder row (16 in the decoder and one in the replica), the output bit (16) and the replica cell (16), so a size changed in a leaf applies to every instance.
+Figures are from the ``signoff run`` of commit ccb5d9c (2026-12-26, inside .ci/run in a fresh clone with an empty HOME; the rows are typed out by ``python3 doc/results.py --rst``) unless a line names another run. The array core is drawn as tiles (the row decoder with its predecoders, the replica column, 16 columns and an output bit under each), and every bench simulates the tiles' extracted netlists. Control (with its sense-enable driver), the clamp on ``we_en``, the header and the sequencer are schematics with estimated wire loads, on transistors. Their repeated structures are leaf subcircuits written once: the input latch (22 in the control block, with a data buffer on each of the 16 data inputs), the decoder row (16 in the decoder and one in the replica), the output bit (16) and the replica cell (16), so a size changed in a leaf applies to every instance.
 
 .. list-table::
    :header-rows: 1
@@ -121,22 +121,22 @@ Figures are from the ``signoff run`` of commit COMMIT (2026-12-26, inside .ci/ru
      - at most 0
      - 0 bits
      - tt
-     - extracted column, other blocks schematic
+     - extracted core tiles, control and power-down blocks schematic
    * - store_return
      - at most 0
      - 0 bits
      - tt
-     - extracted column, other blocks schematic
+     - extracted core tiles, control and power-down blocks schematic
    * - read_access
      - at most 5
-     - 2.37036 ns
+     - 2.84013 ns
      - ss_cold
-     - extracted critical column, 15 columns as loads, periphery schematic
+     - extracted decoder, replica, critical column and output bits, 15 columns as loads, control schematic
    * - sensing_signal
      - at least 90
-     - 288.778 mV
+     - 277.525 mV
      - fs_hot
-     - extracted critical column, 15 columns as loads, periphery schematic
+     - extracted decoder, replica, critical column and output bits, 15 columns as loads, control schematic
    * - read_snm
      - at least 100
      - 193.271 mV
@@ -144,28 +144,28 @@ Figures are from the ``signoff run`` of commit COMMIT (2026-12-26, inside .ci/ru
      - extracted cell
    * - retention_current
      - at most 10
-     - 1.0088 uA
+     - 1.01132 uA
      - ff_hot
-     - extracted column, other blocks schematic
+     - extracted core tiles, control and power-down blocks schematic
    * - retention_readback
      - at most 0
      - 0 bits
      - ff_hot
-     - extracted column, other blocks schematic
+     - extracted core tiles, control and power-down blocks schematic
    * - wake_up
      - at most 120
-     - 81.8167 ns
+     - 82.4827 ns
      - ss_cold
-     - extracted column, other blocks schematic
+     - extracted core tiles, control and power-down blocks schematic
    * - power
      - at most 400
-     - 291.97 uW
+     - 310.005 uW
      - tt
-     - extracted column, other blocks schematic
+     - extracted core tiles, control and power-down blocks schematic
    * - model_agreement
      - at most 15
-     - 6.81284 %
-     - fs_hot
+     - 7.08545 %
+     - tt
      - model against the extracted critical column
    * - sequencer_bench
      - at most 0
@@ -214,34 +214,49 @@ Figures are from the ``signoff run`` of commit COMMIT (2026-12-26, inside .ci/ru
      - extracted cell
    * - wake_inrush
      - at most 2
-     - 1.41947 mA
+     - 1.60424 mA
      - ff_hot
-     - extracted column, other blocks schematic
+     - extracted core tiles, control and power-down blocks schematic
+   * - read_swing
+     - at most 600
+     - 767.864 mV
+     - ff_hot
+     - extracted decoder, replica, critical column and output bits, 15 columns as loads, control schematic
+   * - write_readback
+     - at most 0
+     - 0 bits
+     - fs_hot
+     - extracted decoder, replica, critical column and output bits, 15 columns as loads, control schematic
+   * - write_flip_margin
+     - at least 0.15
+     - 0.76558 ns
+     - fs_hot
+     - extracted decoder, replica, critical column and output bits, 15 columns as loads, control schematic
    * - power_budget
      - at most 250
-     - 291.97 uW
+     - 310.005 uW
      - tt
-     - extracted column, other blocks schematic
+     - extracted core tiles, control and power-down blocks schematic
    * - sense_offset_sigma
      - at most 20
-     - 16.7207 mV
+     - 16.5264 mV
      - ff_hot
      - extracted sense amplifier
    * - sense_offset_mean
      - at least -5, at most 5
-     - 1.34277 mV
+     - 1.2207 mV
      - tt
      - extracted sense amplifier
    * - read_access_stretch
      - at most 3.5
-     - 2.37036 ns
+     - 2.84013 ns
      - ss_cold
-     - extracted critical column, 15 columns as loads, periphery schematic
+     - extracted decoder, replica, critical column and output bits, 15 columns as loads, control schematic
    * - retention_current_stretch
      - at most 3
-     - 1.0088 uA
+     - 1.01132 uA
      - ff_hot
-     - extracted column, other blocks schematic
+     - extracted core tiles, control and power-down blocks schematic
    * - column_area
      - no limit
      - 471.24 um2
@@ -256,12 +271,42 @@ Figures are from the ``signoff run`` of commit COMMIT (2026-12-26, inside .ci/ru
      - at most 0
      - 0 bits
      - tt
-     - extracted column
+     - extracted column, predecoder, decoder rows and replica, sense enable schematic
    * - column_margin
      - at least 0
-     - 321.576 mV
+     - 282.751 mV
      - fs_hot
-     - extracted column
+     - extracted column, predecoder, decoder rows and replica, sense enable schematic
+   * - decoder_wordline
+     - at most 1
+     - 0.91881 ns
+     - ss_cold
+     - extracted row decoder, extracted cells as loads
+   * - decoder_wrong_row
+     - at most 10
+     - 1.16651 %
+     - fs_hot
+     - extracted row decoder, extracted cells as loads
+   * - replica_trip
+     - at most 0.5
+     - 0.226739 ns
+     - ss_cold
+     - extracted replica
+   * - output_dout
+     - at most 0.55
+     - 0.411833 ns
+     - ss_cold
+     - extracted output bit
+   * - core_trip
+     - at most 1.5
+     - 0.429408 ns
+     - tt
+     - extracted core
+   * - core_area
+     - no limit
+     - 10464.1 um2
+     - 
+     - layout
 
 Store and return of a checkerboard and its inverse in all 16 words at 50 MHz ends with no bit error at every corner. Data read back after power-down at ff_hot matches, and so does a word written before power-down and read first after wake-up.
 
@@ -316,91 +361,91 @@ The path bench drives the amplifiers' bitlines at the full-wordline slew from th
      - Offset sigma, mV
      - log10 of bit-error probability
    * - tt, 1
-     - 1.5
-     - 1.58
-     - 5.06
-     - 369
-     - 389
-     - 12.1
-     - -202
-   * - tt, 2
-     - 1.49
-     - 1.6
-     - 6.33
-     - 364
+     - 1.76
+     - 1.9
+     - 7.09
+     - 250
      - 404
-     - 14.2
-     - -144
+     - 12
+     - -96
+   * - tt, 2
+     - 1.77
+     - 1.86
+     - 5.22
+     - 265
+     - 370
+     - 14.3
+     - -76
    * - ss_cold, 1
-     - 2.29
-     - 2.42
-     - 5.17
-     - 379
-     - 383
-     - 10.7
-     - -273
+     - 2.72
+     - 2.9
+     - 5.99
+     - 245
+     - 380
+     - 10.9
+     - -111
    * - ss_cold, 2
-     - 2.27
-     - 2.41
-     - 6.15
-     - 366
-     - 408
-     - 13.1
-     - -171
+     - 2.75
+     - 2.88
+     - 4.57
+     - 258
+     - 325
+     - 13
+     - -87
    * - ff_hot, 1
-     - 1.18
-     - 1.26
-     - 6.2
-     - 364
-     - 407
-     - 13.2
-     - -165
+     - 1.37
+     - 1.47
+     - 6.92
+     - 277
+     - 409
+     - 13.4
+     - -94
    * - ff_hot, 2
-     - 1.18
-     - 1.25
-     - 5.77
-     - 360
-     - 397
-     - 16.7
-     - -102
+     - 1.37
+     - 1.46
+     - 6.21
+     - 296
+     - 404
+     - 16.5
+     - -71
    * - sf_cold, 1
-     - 2.03
-     - 2.1
-     - 3.07
-     - 414
-     - 446
+     - 2.43
+     - 2.58
+     - 5.8
+     - 273
+     - 467
      - 11.8
-     - -266
+     - -117
    * - sf_cold, 2
-     - 2
-     - 2.13
-     - 5.93
-     - 392
-     - 486
+     - 2.46
+     - 2.58
+     - 4.6
+     - 271
+     - 388
      - 14.5
-     - -160
+     - -77
    * - fs_hot, 1
-     - 1.87
-     - 2.01
-     - 6.81
+     - 2.18
+     - 2.34
+     - 6.73
+     - 184
      - 270
-     - 290
      - 11.2
-     - -127
+     - -60
    * - fs_hot, 2
-     - 1.88
-     - 2
-     - 6.2
-     - 266
-     - 289
-     - 13.3
-     - -88
+     - 2.18
+     - 2.31
+     - 5.71
+     - 204
+     - 263
+     - 13.6
+     - -50
 
-The table gives both mismatch samples at every corner, from the ``signoff run`` of commit cf26e73 inside .ci/run (``python3 doc/results.py --model`` on the model bench's run folders). The model reads 3 to 7% low at every corner. At tt (sample 2 of that run) its terms are 541 ps from ``clk`` to the replica wordline, 40 ps of replica delay (the path bench's own replica took 51 ps, and the trip inverter's delay is not a term of the model), 230 ps from the trip to ``sae``, 421 ps of sense delay and 263 ps of output delay, 1.495 ns in all against 1.596 ns on the extracted column. The model's split is also low, by 1 to 19%, so its error probabilities lean to the safe side. The predicted bit-error probability is largest at fs_hot (sample 2), about 1e-88 a bit, far below any count of reads over the product's life, because the least split there is about 20 times the offset sigma.
+The table gives both mismatch samples at every corner, from the ``signoff run`` of commit ccb5d9c inside .ci/run (``python3 doc/results.py --model`` on the model bench's run folders). The model reads 4.6 to 7.1% low on access time at every corner. Its split is low by about a third since the core was drawn: the model takes the cell current and the wordline's ramp from its block benches, while the drawn replica trips later against the drawn decoder's wordline than the schematic replica did. Its error probabilities therefore lean to the safe side. The predicted bit-error probability is largest, about 1e-50 a bit, far below any count of reads over the product's life, because the least split is still many times the offset sigma.
 
 .. figure:: img/access_supply_temperature.png
 
-   Access time at tt against supply and temperature, the model (lines) beside the extracted column (circles), from ``python3 doc/access_plot.py``, two mismatch samples a point.
+   Access time at tt against supply and temperature, the model (lines) beside the extracted column (circles), from ``python3 doc/access_plot.py``, two mismatch samples a point. These are runs of commit b120584, with the decoder and replica as schematics, and were not run again for the drawn core.
 
 The offset bench is also a bench of its own in the sign-off configuration, with the project rows sense_offset_sigma (at most 20 mV, so that the specification's 90 mV floor on the split covers the 5 mV mean bound and four sigma) and sense_offset_mean (within 5 mV) at tt and ff_hot, the corner with the widest offset in the sizing runs. The model bench gives both figures at every corner. A planted fault draws and netlists the input pair at minimum length, and sense_offset_sigma catches it.
 
@@ -582,7 +627,7 @@ Every crossing run met its limit. The least read SNM is at sf, 125 C, 1.98 V, an
 Power
 -----
 
-At tt, 1.8 V, 27 C, with reads and writes alternating at 50 MHz, a read cycle draws more charge than a write cycle, because every read toggles all 16 outputs and resolves 16 sense amplifiers. The power row reads 292 uW at tt (power bench, extracted column, other blocks schematic), within the 400 uW limit. The project's own budget of 250 uW is not met. Of the 297 uW drawn from ``vdd`` (5 uW of it charging the output-pin loads), a design run with a meter on each block's supply gave: precharge restoring written bitlines 72 uW, the 16 sense amplifiers 60 uW and ``sae`` with its driver 31 uW, the rest of the control block 63 uW, write drivers 14 uW, decoder 15 uW, replica 15 uW, output stage 8 uW, sequencer 9 uW.
+At tt, 1.8 V, 27 C, with reads and writes alternating at 50 MHz, a read cycle draws more charge than a write cycle, because every read toggles all 16 outputs and resolves 16 sense amplifiers. The power row reads 310 uW at tt (power bench, drawn core tiles, control and power-down blocks schematic), within the 400 uW limit. The project's own budget of 250 uW is not met. With the read's wordline cut at ``sae`` the schematic read path gave 284 uW, against 292 uW before the cut, and drawing the decoder, the replica and the output bits added their wires (the predecode lines alone carry about 23 fF each). Of the 297 uW drawn from ``vdd`` before the cut (5 uW of it charging the output-pin loads), a design run with a meter on each block's supply gave: precharge restoring written bitlines 72 uW, the 16 sense amplifiers 60 uW and ``sae`` with its driver 31 uW, the rest of the control block 63 uW, write drivers 14 uW, decoder 15 uW, replica 15 uW, output stage 8 uW, sequencer 9 uW.
 
 Area
 ----
@@ -621,12 +666,12 @@ The bitcell is 6.0 um by 3.05 um (18.3 um2). The input pair, latch, reset device
 Known limits
 ------------
 
-- A read's bitline swings the split at ``sae`` plus the sense amplifier's kickback, READSWING, above the project's 600 mV (signoff/pending). The wordline itself falls within one gate of ``sae``.
+- A read's bitline swings the split at ``sae`` plus the sense amplifier's kickback, up to 768 mV at ff_hot, above the project's 600 mV (signoff/pending). The wordline itself falls within one gate of ``sae``.
 - The replica bitline undershoots below ground when the replica wordline falls.
 - In the retention bench a bench transistor pulls ``vddp`` to ground after entry, and the current is averaged while ``vddp`` recovers from there. Left to leakage, ``vddp`` takes many microseconds to settle, and the off headers pass the most current when it is lowest.
 - The rows store_return, wake_up, power and retention simulate the drawn tiles of the core but schematics for control, the header and the sequencer, and no bench yet sees the wires between the tiles except the core's own (core_trip).
 - The column rows time their read with the sense-enable driver as a schematic, since it is part of control (signoff/pending).
-- Power at tt is 292 uW, within the 400 uW limit but above the project's own 250 uW budget (see Power).
+- Power at tt is 310 uW, within the 400 uW limit but above the project's own 250 uW budget (see Power).
 - The model reads low against the extracted column, by 3 to 7% at the five corners and by 1 to 8% over supply and temperature at tt (see Behavioural model).
 - The sequencer's ``hdr_large_n`` driver, a buf_1 into the large header's 1.5 pF gate, lies beyond its Liberty tables, so the flow's timing of that output is an extrapolation. The transistor-level wake-up bench times the real edge.
 

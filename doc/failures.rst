@@ -55,7 +55,7 @@ Array core
 ----------
 
 Read bitline swing past the project's 600 mV
-   The read's wordline now falls with ``sae``: a cut NMOS on each wordline, gated by ``cut`` from the sense-enable driver, pulls it down while a shared 12 um header takes the drivers' supply ``vwl`` away. The access bench then printed a read swing of 703 mV at tt with a 1 um cut device (attempt 1), and 597 mV at tt but 696 mV at ff_hot with a 3 um cut device and a 3/6 um ``cut`` driver (attempt 2, ``signoff sim signoff/linestore.toml access``, decoder and replica schematic). A waveform of the ff_hot read showed why: the wordline is off within one gate of ``sae``, but the bitline was still 370 mV below its level at ``sae`` when precharge returned, and the other bitline, whose cell does not pull, had fallen 300 mV too. That is the StrongARM's kickback, the channel charge of its 1.96/0.52 input pair drawn from the bitlines when the tail turns on, about 0.33 V on a bitline at 1.98 V. A sweep of the replica's trip inverter from 2.52 to 10.08 um (attempt 3, ``python3 -m sizing replica --counts 16 --trip-widths 2.52,3.78,5.04,7.56,10.08``, run ``replica_swing``) moved ``sae`` earlier until the trip point stopped moving: the largest swing went from 697 to 663 mV, all of it at ff_hot, with a split of 337 mV there and the kickback on top. The sizing tool now holds the swing as a constraint and, where no candidate meets it, takes the one closest to it within the replica tile (3.1 um, run ``replica_final``, 655 mV at ff_hot on the schematic replica). The row read_swing stays on signoff/pending with its best figure. Closing it needs less kickback, for example an amplifier isolated from the bitlines once it fires, not a timing move.
+   The read's wordline now falls with ``sae``: a cut NMOS on each wordline, gated by ``cut`` from the sense-enable driver, pulls it down while a shared 12 um header takes the drivers' supply ``vwl`` away. The access bench then printed a read swing of 703 mV at tt with a 1 um cut device (attempt 1), and 597 mV at tt but 696 mV at ff_hot with a 3 um cut device and a 3/6 um ``cut`` driver (attempt 2, ``signoff sim signoff/linestore.toml access``, decoder and replica schematic). A waveform of the ff_hot read showed why: the wordline is off within one gate of ``sae``, but the bitline was still 370 mV below its level at ``sae`` when precharge returned, and the other bitline, whose cell does not pull, had fallen 300 mV too. That is the StrongARM's kickback, the channel charge of its 1.96/0.52 input pair drawn from the bitlines when the tail turns on, about 0.33 V on a bitline at 1.98 V. A sweep of the replica's trip inverter from 2.52 to 10.08 um (attempt 3, ``python3 -m sizing replica --counts 16 --trip-widths 2.52,3.78,5.04,7.56,10.08``, run ``replica_swing``) moved ``sae`` earlier until the trip point stopped moving: the largest swing went from 697 to 663 mV, all of it at ff_hot, with a split of 337 mV there and the kickback on top. The sizing tool now holds the swing as a constraint and, where no candidate meets it, takes the one closest to it within the replica tile (3.1 um, run ``replica_final``, 655 mV at ff_hot on the schematic replica). On the drawn core the row reads 768 mV at ff_hot and 529 to 724 mV at the other corners (CI run of commit ccb5d9c), since the drawn replica trips later against the drawn decoder's wordline than the schematics did, and it stays on signoff/pending. Closing it needs less kickback, for example an amplifier isolated from the bitlines once it fires, or an earlier ``sae``, for example replica cells that pull the replica bitline from both sides, which would halve the replica's delay.
 
 Latch-up taps in an array of columns
    A single column passed Magic's full rules, but 16 columns side by side gave 97 LU.2 marks ("N-diff distance to P-tap must be < 15.0um") in the interior columns' sense amplifiers. Magic grows a tap's reach in steps that may not cross an n-well, and the amplifier's two n-wells run edge to edge, so in an array they closed the latch NMOS strip off from every tap, while a single column reached one around its own edge. A tap tied to ``vss`` now sits on the centre line of that strip.
@@ -106,7 +106,7 @@ Large header gate
 Power at tt
 -----------
 
-The project's budget for the power row at tt is 250 uW, below the specification's 400 uW. It is not met after three attempts, and the row power_budget stays on signoff/pending with its best figure, 292 uW (``signoff sim signoff/linestore.toml power --corner tt`` after the bench fix below; extracted column, other blocks schematic).
+The project's budget for the power row at tt is 250 uW, below the specification's 400 uW. It is not met after three attempts, and the row power_budget stays on signoff/pending. The three attempts below left it at 292 uW (``signoff sim signoff/linestore.toml power --corner tt`` after the bench fix below; extracted column, other blocks schematic). The read's wordline cut at ``sae`` then brought it to 284 uW with the decoder and replica as schematics, and the drawn decoder, replica and output bits, whose wires those schematics had underestimated, to 310 uW (CI run of commit ccb5d9c).
 
 Where the power goes
    A design run of the power bench at tt with a 0 V meter on each block's supply (not one of the project's benches) splits the 297 uW drawn from ``vdd``, of which 5 uW charges the output-pin loads: precharge restoring the bitlines 72 uW, nearly all of it the bitline that every write pulls to ground in each of 16 columns; the 16 sense amplifiers 60 uW and the ``sae`` driver and its load 31 uW; the rest of the control block 63 uW (``pre_n`` 15, ``we_en`` 9, input-latch clocks 7, the inputs' hold-delay inverters 7); write drivers 14 uW; decoder 15 uW; replica 15 uW; output stage 8 uW; sequencer 9 uW.

@@ -80,17 +80,29 @@ def rows(folder, configs=CONFIGS):
         spec = report["checks"].get("spec")
         if spec is None:
             raise SystemExit(f"results: {path} has no spec check")
-        for item in spec["items"]:
-            if item["name"] == "corners":
+        items = spec["items"]
+        # A row whose blocks are not all drawn is judged as NAME/schematic,
+        # and NAME itself carries no figure; the two are shown as one row.
+        on_schematic = {item["name"].split("/")[0] for item in items
+                        if item["name"].endswith("/schematic")}
+        for item in items:
+            name = item["name"]
+            if name == "corners" or name in on_schematic:
                 continue
-            status = "open (pending)" if "[open:" in item["text"] else item["status"]
+            pending = item.get("pending") or "[open:" in item["text"]
+            status = "open (pending)" if pending else item["status"]
+            if name.endswith("/schematic"):
+                name = name.split("/")[0]
+                parent = next(other for other in items if other["name"] == name)
+                open_ = parent.get("pending") or "[open:" in parent["text"]
+                status = f"{item['status']} on the schematic" + (", open (pending)" if open_ else "")
             match = VALUE.match(item["text"])
             if match is None:
-                found.append((config, item["name"], "not built yet (pending)"
+                found.append((config, name, "not built yet (pending)"
                               if status.startswith("open") else status, None, "", "", ""))
                 continue
             value, unit, limit, corner = match.groups()
-            found.append((config, item["name"], status, float(value), unit, limit, corner or ""))
+            found.append((config, name, status, float(value), unit, limit, corner or ""))
         # stretch rows are reported as notes of the spec check
         for note in spec.get("notes", []):
             match = STRETCH.match(note)

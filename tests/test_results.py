@@ -47,6 +47,27 @@ def test_rows_take_value_limit_and_corner(tmp_path):
     assert "| power | linestore | at most 400 | 292.19 uW | tt |" in table
 
 
+def test_rows_judged_on_a_schematic_and_pending_rows(tmp_path):
+    report(tmp_path, "linestore", [("power_budget", "fail", "310 uW (at most 250) at tt")])
+    spec = tmp_path / "linestore" / "report.json"
+    data = json.loads(spec.read_text())
+    data["checks"]["spec"]["items"][0]["pending"] = "best 310 uW"
+    spec.write_text(json.dumps(data))
+    report(tmp_path, "bitcell", [])
+    report(tmp_path, "column", [
+        ("column_read", "fail", "sense_enable has no layout yet; met on the schematic"),
+        ("column_read/schematic", "pass", "0 bits (at most 0) at tt sample 1; 200 values from 0 to 0")])
+    spec = tmp_path / "column" / "report.json"
+    data = json.loads(spec.read_text())
+    data["checks"]["spec"]["items"][0]["pending"] = "sense enable not drawn"
+    spec.write_text(json.dumps(data))
+    found = results.rows(tmp_path, THREE)
+    assert ("linestore", "power_budget", "open (pending)", 310.0, "uW", "at most 250", "tt") in found
+    assert ("column", "column_read", "pass on the schematic, open (pending)", 0.0, "bits", "at most 0",
+            "tt") in found
+    assert [row[1] for row in found].count("column_read") == 1
+
+
 def test_missing_report_fails(tmp_path):
     report(tmp_path, "linestore", [])
     with pytest.raises(SystemExit):

@@ -50,20 +50,20 @@ The array, precharge, bitline hold, clamps, sequencer and isolation gates are on
 
 ## Results
 
-Figures from the `signoff run` of every configuration in signoff/ at commit cf26e73, inside .ci/run in a fresh clone with an empty HOME on this machine (2026-12-26). The table is typed out by `python3 doc/results.py --folder build/signoff` from that run's reports. bitcell and column end SIGNOFF PASS; linestore ends SIGNOFF OPEN, with its one open item, the project's power budget, on signoff/pending. The column is drawn and every bench simulates its extraction; the other blocks are schematics with estimated wire loads, on transistors.
+Figures from the `signoff run` of every configuration in signoff/ at commit ccb5d9c, inside .ci/run in a fresh clone with an empty HOME on this machine (2026-12-26). The table is typed out by `python3 doc/results.py --folder build/signoff` from that run's reports. bitcell, decoder, replica, output_bit and core end SIGNOFF PASS. linestore and column end SIGNOFF OPEN, every open item on signoff/pending: the project's power budget, the read's bitline swing, and the column's two rows, which time the read with the sense-enable driver of control as a schematic. The core's tiles are drawn and every bench simulates their extractions; control, the header and the sequencer are schematics with estimated wire loads, on transistors.
 
 | Row | Configuration | Limit | Worst | Corner | View | Status |
 |---|---|---|---|---|---|---|
-| store_return_typical | linestore | at most 0 | 0 bits | tt | extracted column, other blocks schematic | pass |
-| store_return | linestore | at most 0 | 0 bits | tt | extracted column, other blocks schematic | pass |
-| read_access | linestore | at most 5 | 2.37036 ns | ss_cold | extracted critical column, 15 columns as loads, periphery schematic | pass |
-| sensing_signal | linestore | at least 90 | 288.778 mV | fs_hot | extracted critical column, 15 columns as loads, periphery schematic | pass |
+| store_return_typical | linestore | at most 0 | 0 bits | tt | extracted core tiles, control and power-down blocks schematic | pass |
+| store_return | linestore | at most 0 | 0 bits | tt | extracted core tiles, control and power-down blocks schematic | pass |
+| read_access | linestore | at most 5 | 2.84013 ns | ss_cold | extracted decoder, replica, critical column and output bits, 15 columns as loads, control schematic | pass |
+| sensing_signal | linestore | at least 90 | 277.525 mV | fs_hot | extracted decoder, replica, critical column and output bits, 15 columns as loads, control schematic | pass |
 | read_snm | linestore | at least 100 | 193.271 mV | ff_hot | extracted cell | pass |
-| retention_current | linestore | at most 10 | 1.0088 uA | ff_hot | extracted column, other blocks schematic | pass |
-| retention_readback | linestore | at most 0 | 0 bits | ff_hot | extracted column, other blocks schematic | pass |
-| wake_up | linestore | at most 120 | 81.8167 ns | ss_cold | extracted column, other blocks schematic | pass |
-| power | linestore | at most 400 | 291.97 uW | tt | extracted column, other blocks schematic | pass |
-| model_agreement | linestore | at most 15 | 6.81284 % | fs_hot | model against the extracted critical column | pass |
+| retention_current | linestore | at most 10 | 1.01132 uA | ff_hot | extracted core tiles, control and power-down blocks schematic | pass |
+| retention_readback | linestore | at most 0 | 0 bits | ff_hot | extracted core tiles, control and power-down blocks schematic | pass |
+| wake_up | linestore | at most 120 | 82.4827 ns | ss_cold | extracted core tiles, control and power-down blocks schematic | pass |
+| power | linestore | at most 400 | 310.005 uW | tt | extracted core tiles, control and power-down blocks schematic | pass |
+| model_agreement | linestore | at most 15 | 7.08545 % | tt | model against the extracted critical column | pass |
 | sequencer_bench | linestore | at most 0 | 0 checks | tt | RTL and synthesised netlist, Icarus | pass |
 | sequencer_reset | linestore | at most 0 | 0 outputs | tt | synthesised netlist, Icarus | pass |
 | sequencer_setup_slack | linestore | at least 0 | 8.2443 ns | tt | routed netlist, OpenSTA | pass |
@@ -73,23 +73,31 @@ Figures from the `signoff run` of every configuration in signoff/ at commit cf26
 | write_margin_fs_cold | linestore | at least 150 | 562.025 mV | fs_hot | extracted cell | pass |
 | read_snm_sf_hot | linestore | at least 100 | 160.944 mV | sf_cold | extracted cell | pass |
 | read_snm_sf_hot_1v98 | linestore | at least 100 | 157.276 mV | sf_cold | extracted cell | pass |
-| wake_inrush | linestore | at most 2 | 1.41947 mA | ff_hot | extracted column, other blocks schematic | pass |
-| power_budget | linestore | at most 250 | 291.97 uW | tt | extracted column, other blocks schematic | fail |
-| sense_offset_sigma | linestore | at most 20 | 16.7207 mV | ff_hot | extracted sense amplifier | pass |
-| sense_offset_mean | linestore | at least -5, at most 5 | 1.34277 mV | tt | extracted sense amplifier | pass |
-| read_access_stretch | linestore | at most 3.5 | 2.37036 ns | ss_cold | extracted critical column, 15 columns as loads, periphery schematic | stretch, met |
-| retention_current_stretch | linestore | at most 3 | 1.0088 uA | ff_hot | extracted column, other blocks schematic | stretch, met |
+| wake_inrush | linestore | at most 2 | 1.60424 mA | ff_hot | extracted core tiles, control and power-down blocks schematic | pass |
+| read_swing | linestore | at most 600 | 767.864 mV | ff_hot | extracted decoder, replica, critical column and output bits, 15 columns as loads, control schematic | open (pending) |
+| write_readback | linestore | at most 0 | 0 bits | fs_hot | extracted decoder, replica, critical column and output bits, 15 columns as loads, control schematic | pass |
+| write_flip_margin | linestore | at least 0.15 | 0.76558 ns | fs_hot | extracted decoder, replica, critical column and output bits, 15 columns as loads, control schematic | pass |
+| power_budget | linestore | at most 250 | 310.005 uW | tt | extracted core tiles, control and power-down blocks schematic | open (pending) |
+| sense_offset_sigma | linestore | at most 20 | 16.5264 mV | ff_hot | extracted sense amplifier | pass |
+| sense_offset_mean | linestore | at least -5, at most 5 | 1.2207 mV | tt | extracted sense amplifier | pass |
+| read_access_stretch | linestore | at most 3.5 | 2.84013 ns | ss_cold | extracted decoder, replica, critical column and output bits, 15 columns as loads, control schematic | stretch, met |
+| retention_current_stretch | linestore | at most 3 | 1.01132 uA | ff_hot | extracted core tiles, control and power-down blocks schematic | stretch, met |
 | column_area | linestore | no limit | 471.24 um2 |  | layout | stretch, measured |
 | read_snm | bitcell | at least 100 | 193.271 mV | ff_hot | extracted cell | pass |
-| column_read | column | at most 0 | 0 bits | tt | extracted column | pass |
-| column_margin | column | at least 0 | 321.576 mV | fs_hot | extracted column | pass |
+| column_read | column | at most 0 | 0 bits | tt | extracted column, predecoder, decoder rows and replica, sense enable schematic | pass on the schematic, open (pending) |
+| column_margin | column | at least 0 | 282.751 mV | fs_hot | extracted column, predecoder, decoder rows and replica, sense enable schematic | pass on the schematic, open (pending) |
+| decoder_wordline | decoder | at most 1 | 0.91881 ns | ss_cold | extracted row decoder, extracted cells as loads | pass |
+| decoder_wrong_row | decoder | at most 10 | 1.16651 % | fs_hot | extracted row decoder, extracted cells as loads | pass |
+| replica_trip | replica | at most 0.5 | 0.226739 ns | ss_cold | extracted replica | pass |
+| output_dout | output_bit | at most 0.55 | 0.411833 ns | ss_cold | extracted output bit | pass |
+| core_trip | core | at most 1.5 | 0.429408 ns | tt | extracted core | pass |
+| core_area | core | no limit | 10464.1 um2 |  | layout | stretch, measured |
 
+Read access at each corner (access bench, same run): tt 1.83 ns, ss_cold 2.84, ff_hot 1.44, sf_cold 2.54, fs_hot 2.28. The split at `sae` is 278 to 432 mV, and the read's bitline swing 529 to 768 mV. The write bench's least time from a written cell's flip to its wordline's fall is 0.77 ns at fs, 1.62 V, -40 C (8 samples), with no bit error there or at ss_cold. Wake-up takes 81.3 to 82.5 ns at the five corners. The model reads 4.6 to 7.1% low on access time against the extracted read path over the two mismatch samples of every corner. Its split is about a third low, so its largest predicted bit-error probability, about 1e-50, leans to the safe side (datasheet, Behavioural model). The crossings of the specification's ranges outside the five corners (`make crossings`) are in the datasheet.
 
-Read access at each corner (access bench, same run): tt 1.54 ns, ss_cold 2.37, ff_hot 1.22, sf_cold 2.06, fs_hot 1.95; the split at `sae` is 289 to 436 mV. Wake-up takes 80.9 to 81.8 ns at the five corners. The model reads 3.1 to 6.8% low against the extracted column over the two mismatch samples of every corner, and within 8% over supply and temperature at tt; its largest predicted bit-error probability is about 1e-88, at fs_hot (datasheet, Behavioural model). The crossings of the specification's ranges outside the five corners (`make crossings`) are in the datasheet; all met.
+The power row is 310 uW at tt against the specification's 400 uW. The read's wordline cut took the schematic read path from 292 to 284 uW, and the drawn decoder's, replica's and output bits' wires added 26 uW. The project's own budget of 250 uW is not met after three attempts, recorded in doc/failures.rst, and stays on signoff/pending. So does the read's bitline swing, 768 mV at ff_hot against the project's 600 mV, where the sense amplifier's kickback comes on top of the split.
 
-The power row is 292 uW at tt against the specification's 400 uW. The project's own budget of 250 uW is not met after three attempts, recorded in doc/failures.rst, and stays on signoff/pending.
-
-CI time: the whole of .ci/run took 1,632 s (27.2 minutes) on this machine's 8 cores and 104.3 CPU-minutes (`/usr/bin/time`), about 55 minutes on two cores. A second run, of commit 69ee708, which changes only documents, plots and their scripts, took 1,695 s and 108.1 CPU-minutes, and a third, of b5645fc (the model takes its offset statistics from the offset deck), 1,597 s and 102.9 CPU-minutes with the same results table, so the run sits within about 2 to 7 CPU-minutes of the 110 allowed. The slowest bench was the store-and-return deck at sf_cold, about 11 minutes (from its run folder's file times), against its 60-minute time-out; the retention deck at ff_hot took about 7.5 minutes, also against 60, and each run of the model bench under 2 minutes against 20. By bench, from the same file times: macro 45 minutes over five corners, model 17 over ten runs, wakeup 12, column 7.4, retention 7.4, access 3.2, power 2.8, snm 3.0, sequencer flow 1.1.
+CI time: the whole of .ci/run took 1,653 s (27.6 minutes) on this machine's 8 cores, with the configurations run side by side, and 125.9 CPU-minutes (`/usr/bin/time`). That is within the 30 minutes but over the 120 CPU-minutes allowed, by 6. The cuts made for the core's added runs are in doc/failures.rst (CI past its budget once the core was drawn): the column and decoder benches' lumped loads and the column bench's bisection, and coarser maximum time steps in the access, write, wakeup, power and store-and-return decks, each measured against the finer step. The first run with the drawn core had taken 30.5 minutes and 136 CPU-minutes, and a second, with more linestore jobs side by side, 19.6 minutes and 130 CPU-minutes, because five whole-macro runs at once contend for memory. The slowest bench was the store-and-return deck at sf_cold, about 12 minutes (from its run folder's file times), against its 60-minute time-out. By bench: macro 47.5 minutes over five corners, model 19.6 over ten runs, wakeup 9.3, write 8.7 over 16, retention 8.2, access 3.8, power 2.5, the two SNM benches 4.0, decoder 1.9 and the sequencer flow 0.9. The column's 200 runs took about 16 CPU-minutes, at 4 s to 5 s a run.
 
 ## Using it
 
