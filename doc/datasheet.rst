@@ -686,7 +686,7 @@ The curves are drawn by ``python3 doc/plots.py --folder build/run_plots``, which
 
 .. figure:: img/read_cycle.png
 
-   A read of word 1 at tt, 1.8 V, 27 C, from the access bench, on the drawn column 15.
+   A read of word 1 at tt, 1.8 V, 27 C, from the access bench on the drawn core, column 15. The wordline falls as ``sae`` rises, and the bitline dips on below the split that ``sae`` sees by the sense amplifier's kickback.
 
 .. figure:: img/wake_up.png
 
