@@ -475,7 +475,7 @@ The flow builds its clock tree on the sequencer's own clock only, so ``clk`` rea
 Crossings
 ---------
 
-The five corners fix one temperature and one supply for each process section. ``make crossings`` runs each block's shortest bench where the ranges cross; it is not part of CI. The run of 2026-12-25, shortly before commit ac15e21 (extracted cell and column, other blocks schematic), gave:
+The five corners fix one temperature and one supply for each process section. ``make crossings`` runs each block's shortest bench where the ranges cross; it is not part of CI. The run of 2026-12-26 on the circuits of commit ccb5d9c (drawn core tiles, control and power-down blocks schematic; the cell benches on the extracted cell, 40 mismatch samples) gave:
 
 .. list-table::
    :header-rows: 1
@@ -595,16 +595,20 @@ The five corners fix one temperature and one supply for each process section. ``
      - Limit
    * - access, ss, 1.62 V, 125 C
      - read_access
-     - 2.26383 ns
+     - 2.6595 ns
      - at most 5
    * - access, ss, 1.62 V, 125 C
      - read_access_stretch
-     - 2.26383 ns
+     - 2.6595 ns
      - at most 3.5
    * - access, ss, 1.62 V, 125 C
      - sensing_signal
-     - 299.941 mV
+     - 276.207 mV
      - at least 90
+   * - access, ss, 1.62 V, 125 C
+     - read_swing
+     - 530.58 mV
+     - at most 600
    * - macro, ff, 1.98 V, -40 C
      - store_return_typical
      - 0 bits
@@ -615,14 +619,14 @@ The five corners fix one temperature and one supply for each process section. ``
      - at most 0
    * - wakeup, ff, 1.98 V, -40 C
      - wake_up
-     - 80.8187 ns
+     - 81.1403 ns
      - at most 120
    * - wakeup, ff, 1.98 V, -40 C
      - wake_inrush
-     - 1.81082 mA
+     - 1.89662 mA
      - at most 2
 
-Every crossing run met its limit. The least read SNM is at sf, 125 C, 1.98 V, and the least write trip at fs, 125 C, 1.62 V. The tables are typed out by ``python3 doc/results.py --crossings build/crossings``.
+Every crossing run met its limit, the read's bitline swing included (531 mV at ss, 1.62 V, 125 C). The least read SNM is at sf, 125 C, 1.98 V (157 mV), and the least write trip at fs, 125 C, 1.62 V (557 mV). The in-rush at ff, 1.98 V, -40 C is 1.90 mA, the closest any figure comes to its limit (2 mA). The tables are typed out by ``python3 doc/results.py --crossings build/crossings``.
 
 Power
 -----
