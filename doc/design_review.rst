@@ -150,7 +150,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R4-6
      - The Makefile ran the configurations one after another, so a further configuration added its whole time to CI.
      - high
-     - The configurations run side by side, linestore with the jobs that memory allows and every other one with two.
+     - The configurations run side by side, linestore with the jobs that memory allows and every other one with a single job. The whole run takes 27.6 minutes on 8 cores but 126 CPU-minutes, over the 120 allowed (README, CI time).
      - CI time in the README
    * - R4-7
      - The sequencer's flow die (60 by 60 um) is far larger than its cells need.
