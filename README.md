@@ -97,7 +97,7 @@ Read access at each corner (access bench, same run): tt 1.83 ns, ss_cold 2.84, f
 
 The power row is 310 uW at tt against the specification's 400 uW. The read's wordline cut took the schematic read path from 292 to 284 uW, and the drawn decoder's, replica's and output bits' wires added 26 uW. The project's own budget of 250 uW is not met after three attempts, recorded in doc/failures.rst, and stays on signoff/pending. So does the read's bitline swing, 768 mV at ff_hot against the project's 600 mV, where the sense amplifier's kickback comes on top of the split.
 
-CI time: the whole of .ci/run took 1,653 s (27.6 minutes) on this machine's 8 cores, with the configurations run side by side, and 125.9 CPU-minutes (`/usr/bin/time`). That is within the 30 minutes but over the 120 CPU-minutes allowed, by 6. The cuts made for the core's added runs are in doc/failures.rst (CI past its budget once the core was drawn): the column and decoder benches' lumped loads and the column bench's bisection, and coarser maximum time steps in the access, write, wakeup, power and store-and-return decks, each measured against the finer step. The first run with the drawn core had taken 30.5 minutes and 136 CPU-minutes, and a second, with more linestore jobs side by side, 19.6 minutes and 130 CPU-minutes, because five whole-macro runs at once contend for memory: a store-and-return run at tt took 487 s of CPU beside one other run, against about 570 s a run inside CI. The slowest bench was the store-and-return deck at sf_cold, about 12 minutes (from its run folder's file times), against its 60-minute time-out. By bench: macro 47.5 minutes over five corners, model 19.6 over ten runs, wakeup 9.3, write 8.7 over 16, retention 8.2, access 3.8, power 2.5, the two SNM benches 4.0, decoder 1.9 and the sequencer flow 0.9. The column's 200 runs took about 16 CPU-minutes, at 4 s to 5 s a run.
+CI time: the whole of .ci/run took 1,653 s (27.6 minutes) on this machine's 8 cores, with the configurations run side by side, and 125.9 CPU-minutes (`/usr/bin/time`). That is within the 30 minutes but over the 120 CPU-minutes allowed, by 6. A run of commit 2097ac2, which changes only documents, the results script and its test since ccb5d9c, took 1,862 s (31.0 minutes) and 141.8 CPU-minutes on the same machine, with the same verdicts, so the run varies by about a tenth and is over both limits. The cuts made for the core's added runs are in doc/failures.rst (CI past its budget once the core was drawn): the column and decoder benches' lumped loads and the column bench's bisection, and coarser maximum time steps in the access, write, wakeup, power and store-and-return decks, each measured against the finer step. The first run with the drawn core had taken 30.5 minutes and 136 CPU-minutes, and a second, with more linestore jobs side by side, 19.6 minutes and 130 CPU-minutes, because five whole-macro runs at once contend for memory: a store-and-return run at tt took 487 s of CPU beside one other run, against about 570 s a run inside CI. The slowest bench was the store-and-return deck at sf_cold, about 12 minutes (from its run folder's file times), against its 60-minute time-out. By bench: macro 47.5 minutes over five corners, model 19.6 over ten runs, wakeup 9.3, write 8.7 over 16, retention 8.2, access 3.8, power 2.5, the two SNM benches 4.0, decoder 1.9 and the sequencer flow 0.9. The column's 200 runs took about 16 CPU-minutes, at 4 s to 5 s a run.
 
 ## Using it
 
