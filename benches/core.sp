@@ -18,7 +18,7 @@ rhold hold_src hold_n 50
 vld_n ld_n_src 0 {vdd}
 rld_n ld_n_src ld_n 50
 
-xcore al0 0 al2 0 wl_en 0 0 pre_n hold_n 0 0 rtrip
+xcore al0 0 al2 0 wl_en 0 0 pre_n hold_n 0 0 rtrip rwl
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 ld_n 0 0
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
@@ -29,6 +29,10 @@ xload_nt load_m rtrip 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 xload_pt load_m rtrip vddp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xreset_n reset_m rtrip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_p reset_m rtrip vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* rwl drives the first inverter of control's busy delay
+xbusy_n busy_m rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbusy_p busy_m rwl vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .option klu bypass=1
 

@@ -1,5 +1,5 @@
 * array core: row decoder, replica column, 16 columns and their output bits, as drawn by abutment
-.subckt core al0 al1 al2 al3 wl_en cut clamp pre_n hold_n we_en sae rtrip d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ld ld_n periph_rst iso dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vddp vss
+.subckt core al0 al1 al2 al3 wl_en cut clamp pre_n hold_n we_en sae rtrip rwl d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ld ld_n periph_rst iso dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vddp vss
 xdecoder al0 al1 al2 al3 wl_en cut clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vdd vss row_decoder
 xreplica wl_en pre_n clamp rtrip rwl vdd vddp vss replica
 

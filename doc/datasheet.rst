@@ -636,7 +636,7 @@ At tt, 1.8 V, 27 C, with reads and writes alternating at 50 MHz, a read cycle dr
 Area
 ----
 
-The array core is 116.80 um wide and 89.59 um tall (10,464 um2, ``core.area_um2`` from the core configuration). The tiles abut, each carrying its own long wires: the wordlines on metal3 across the replica column and the columns, the bitlines on metal2 down each column, and ``sae``, ``we_en``, ``pre_n``, ``hold_n`` and ``vddp`` on metal3 across the band of column periphery, through the replica column and the predecoder. The core's own script adds only the joins of ``wl_en`` and ``clamp`` under the decoder and the replica, ``vddp`` between the output row and the columns, the ``vdd`` and ``vss`` rails along the top, a well fill between the predecoder and the replica, and the pins.
+The array core is 116.80 um wide and 89.59 um tall (10,464 um2, ``core.area_um2`` from the core configuration). The tiles abut, each carrying its own long wires: the wordlines on metal3 across the replica column and the columns, the bitlines on metal2 down each column, and ``sae``, ``we_en``, ``pre_n``, ``hold_n`` and ``vddp`` on metal3 across the band of column periphery, through the replica column and the predecoder. The core's own script adds only the joins of ``wl_en`` and ``clamp`` under the decoder and the replica, a metal4 drop that takes the replica's ``rwl`` down to its pin beside ``rtrip``, ``vddp`` between the output row and the columns, the ``vdd`` and ``vss`` rails along the top, a well fill between the predecoder and the replica, and the pins.
 
 .. list-table::
    :header-rows: 1

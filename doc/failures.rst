@@ -81,6 +81,9 @@ Tcl's integer division in a drawn test size
 Crosstalk between the predecode lines
    The first drawn row decoder put its eight predecode lines 0.42 um apart, about 8 fF from each neighbour. A falling ``ph`` line dragged its weakly held neighbour, and the line being deselected stalled, so a wrong row rose to 86% of the supply at sf_cold and 24% at ss_cold (decoder bench), against 0.9% on the schematic. Moving the line-to-line coupling to ground in the extracted netlist gave 1.05%, which showed it was crosstalk. Shields at a 0.8 um pitch alone made it worse (76%), since each line then carried about 26 fF, and a schematic test found that the decoder fails past about 20 fF a line. The drawn rows now have ``vss`` shields between the lines, the low predecode lines on the outside and the high ones next to the NOR, with short stubs, and the high predecoder's NAND2 PMOS are 0.84 um instead of the minimum, so that a deselected line is restored before ``wl_en`` rises. The worst wrong row is now about 1.2% of the supply.
 
+The core's replica wordline left without a pin
+   The core's script brought out the tiles' pins that its own bench needed, and ``rwl``, which control's busy delay takes from the replica, was not among them. Its schematic was written from the same port list, so LVS matched, and the top level instantiates the separate tiles, so no bench could show it. A test now holds every net that the top level runs between a core tile and another block or pin to a port of the core's schematic and a pin of the drawn core. ``rwl`` now drops from the replica's metal2 on metal4 to a pin beside ``rtrip``. The first drop's via pad on metal3 was under the minimum area (m3.6 in the core's DRC) and was lengthened to 0.66 um. The core bench loads ``rwl`` with control's first busy inverter, and core_trip at tt went from 0.429 to 0.437 ns (``signoff run signoff/core.toml``).
+
 Drawing the tiles
    The design-rule and LVS failures met while drawing the new tiles, each fixed in its script:
 

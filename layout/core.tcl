@@ -75,6 +75,15 @@ rect metal2 [expr {$replica_clamp - 0.14}] 6.0 [expr {$replica_clamp + 0.14}] $b
 via2 $replica_clamp 6.3
 rect metal3 [expr {$decoder_clamp - 0.19}] 6.135 [expr {$replica_clamp + 0.185}] 6.465
 
+# rwl down to the band's edge beside rtrip, on metal4 over the replica's
+# periphery; the vias sit between its vddp and sae lines, where metal3 is free
+set replica_rwl [pin_x replica rwl $replica_x]
+set rwl_y [expr {$band_y + 14.45}]
+via2 $replica_rwl $rwl_y
+via3 $replica_rwl $rwl_y
+rect metal3 [expr {$replica_rwl - 0.19}] [expr {$rwl_y - 0.33}] [expr {$replica_rwl + 0.19}] [expr {$rwl_y + 0.33}]
+rect metal4 [expr {$replica_rwl - 0.2}] $band_y [expr {$replica_rwl + 0.2}] [expr {$rwl_y + 0.2}]
+
 # vddp: the output row's line to each column's metal4 straps, and the
 # predecoder's vddp, which rises on metal4 at x 4.55 from its bottom edge, to
 # the band's lower vddp line
@@ -125,6 +134,7 @@ foreach {name y1 y2} {pre_n 26.475 26.805 hold_n 28.995 29.325 we_en 18.565 18.8
 }
 set x [pin_x replica rtrip $replica_x]
 port_at rtrip metal2 [expr {$x - 0.14}] $band_y [expr {$x + 0.14}] [expr {$band_y + 0.3}]
+port_at rwl metal4 [expr {$replica_rwl - 0.2}] $band_y [expr {$replica_rwl + 0.2}] [expr {$band_y + 0.3}]
 for {set bit 0} {$bit < $bits} {incr bit} {
     set x0 [expr {$array_x + $bit * $pitch}]
     port_at d$bit metal4 [expr {$x0 + 2.835}] 0 [expr {$x0 + 3.165}] 0.3
