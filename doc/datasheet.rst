@@ -16,7 +16,7 @@ Operating range
    * - temperature
      - -40 C to 125 C
    * - clock
-     - up to 50 MHz, 50% duty cycle
+     - up to 50 MHz, 50% duty cycle. Wake-up takes four ``clk`` periods plus a read access, so it stays within the specification's 120 ns only with ``clk`` at or above about 34 MHz (from the 82.5 ns that wake_up gives at 50 MHz at ss_cold).
 
 Pins
 ----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan found two more cases (R2-1 and R2-2). The first cut was then reviewed as netlists and waveforms and rerun at crossings of the specification's ranges (R3-1 to R3-9), and the drawn column and the plan for drawing the rest of the core were reviewed the same way (R4-1 to R4-10). Each finding below names the failing case, its severity, what was changed, and the row or bench that now covers it. Rows are those of the project's sign-off configuration.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan found two more cases (R2-1 and R2-2). The first cut was then reviewed as netlists and waveforms and rerun at crossings of the specification's ranges (R3-1 to R3-9), and the drawn column and the plan for drawing the rest of the core were reviewed the same way (R4-1 to R4-10). R5-1 and R5-2 came from comparing the drawn core's pins with the top level and the datasheet's clock range with its wake-up figure. Each finding below names the failing case, its severity, what was changed, and the row or bench that now covers it. Rows are those of the project's sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - low
      - .ci/run sets PDK_ROOT and FLOW_HOME once. The Makefile, the flow script, the sizing tool, the sequencer's scripts and the plot script stop with a clear message when either is unset.
      - tests/test_sizing_kit.py; CI on a clean clone
+   * - R5-1
+     - The drawn core had no ``rwl`` pin, so a top level built on it would leave control's busy delay floating.
+     - low
+     - ``rwl`` drops on metal4 to a core pin beside ``rtrip``.
+     - tests/test_core_ports.py; LVS of the core
+   * - R5-2
+     - Wake-up counts ``clk`` edges, so at 25 MHz it takes about 160 ns.
+     - low
+     - The datasheet's clock range gives about 34 MHz as the least rate for 120 ns.
+     - none (documents)

@@ -93,7 +93,7 @@ Figures from the `signoff run` of every configuration in signoff/ at commit ccb5
 | core_trip | core | at most 1.5 | 0.429408 ns | tt | extracted core | pass |
 | core_area | core | no limit | 10464.1 um2 |  | layout | stretch, measured |
 
-Read access at each corner (access bench, same run): tt 1.83 ns, ss_cold 2.84, ff_hot 1.44, sf_cold 2.54, fs_hot 2.28. The split at `sae` is 278 to 432 mV, and the read's bitline swing 529 to 768 mV. The write bench's least time from a written cell's flip to its wordline's fall is 0.77 ns at fs, 1.62 V, -40 C (8 samples), with no bit error there or at ss_cold. Wake-up takes 81.3 to 82.5 ns at the five corners. The model reads 4.6 to 7.1% low on access time against the extracted read path over the two mismatch samples of every corner. Its split is about a third low, so its largest predicted bit-error probability, about 1e-50, leans to the safe side (datasheet, Behavioural model). The crossings of the specification's ranges outside the five corners (`make crossings`, rerun on the drawn core) are in the datasheet; all met, the closest being the in-rush at ff, 1.98 V, -40 C, 1.90 mA against 2 mA.
+Read access at each corner (access bench, same run): tt 1.83 ns, ss_cold 2.84, ff_hot 1.44, sf_cold 2.54, fs_hot 2.28. The split at `sae` is 278 to 432 mV, and the read's bitline swing 529 to 768 mV. The write bench's least time from a written cell's flip to its wordline's fall is 0.77 ns at fs, 1.62 V, -40 C (8 samples), with no bit error there or at ss_cold. Wake-up takes 81.3 to 82.5 ns at 50 MHz at the five corners. The model reads 4.6 to 7.1% low on access time against the extracted read path over the two mismatch samples of every corner. Its split is about a third low, so its largest predicted bit-error probability, about 1e-50, leans to the safe side (datasheet, Behavioural model). The crossings of the specification's ranges outside the five corners (`make crossings`, rerun on the drawn core) are in the datasheet; all met, the closest being the in-rush at ff, 1.98 V, -40 C, 1.90 mA against 2 mA.
 
 The power row is 310 uW at tt against the specification's 400 uW. The read's wordline cut took the schematic read path from 292 to 284 uW, and the drawn decoder's, replica's and output bits' wires added 26 uW. The project's own budget of 250 uW is not met after three attempts, recorded in doc/failures.rst, and stays on signoff/pending. So does the read's bitline swing, 768 mV at ff_hot against the project's 600 mV, where the sense amplifier's kickback comes on top of the split.
 
