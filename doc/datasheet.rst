@@ -107,7 +107,7 @@ A read accepted at entry edge 1 still reaches ``dout`` before edge 2. A change o
 Characteristics
 ---------------
 
-Figures are from the ``signoff run`` of commit ccb5d9c (2026-12-26, inside .ci/run in a fresh clone with an empty HOME; the rows are typed out by ``python3 doc/results.py --rst``) unless a line names another run. The array core is drawn as tiles (the row decoder with its predecoders, the replica column, 16 columns and an output bit under each), and every bench simulates the tiles' extracted netlists. Control (with its sense-enable driver), the clamp on ``we_en``, the header and the sequencer are schematics with estimated wire loads, on transistors. Their repeated structures are leaf subcircuits written once: the input latch (22 in the control block, with a data buffer on each of the 16 data inputs), the decoder row (16 in the decoder and one in the replica), the output bit (16) and the replica cell (16), so a size changed in a leaf applies to every instance.
+Figures are from the ``signoff run`` of commit ccb5d9c (2026-12-26, inside .ci/run in a fresh clone with an empty HOME; the rows are typed out by ``python3 doc/results.py --rst``) unless a line names another run. The core_trip row is from the CI run of commit 288b095, which gave the core its ``rwl`` pin, and that run gave every other row the same figure. The array core is drawn as tiles (the row decoder with its predecoders, the replica column, 16 columns and an output bit under each), and every bench simulates the tiles' extracted netlists. Control (with its sense-enable driver), the clamp on ``we_en``, the header and the sequencer are schematics with estimated wire loads, on transistors. Their repeated structures are leaf subcircuits written once: the input latch (22 in the control block, with a data buffer on each of the 16 data inputs), the decoder row (16 in the decoder and one in the replica), the output bit (16) and the replica cell (16), so a size changed in a leaf applies to every instance.
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +299,7 @@ Figures are from the ``signoff run`` of commit ccb5d9c (2026-12-26, inside .ci/r
      - extracted output bit
    * - core_trip
      - at most 1.5
-     - 0.429408 ns
+     - 0.437081 ns
      - tt
      - extracted core
    * - core_area

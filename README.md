@@ -50,7 +50,7 @@ The array, precharge, bitline hold, clamps, sequencer and isolation gates are on
 
 ## Results
 
-Figures from the `signoff run` of every configuration in signoff/ at commit ccb5d9c, inside .ci/run in a fresh clone with an empty HOME on this machine (2026-12-26). The table is typed out by `python3 doc/results.py --folder build/signoff` from that run's reports. bitcell, decoder, replica, output_bit and core end SIGNOFF PASS. linestore and column end SIGNOFF OPEN, every open item on signoff/pending: the project's power budget, the read's bitline swing, and the column's two rows, which time the read with the sense-enable driver of control as a schematic. The core's tiles are drawn and every bench simulates their extractions; control, the header and the sequencer are schematics with estimated wire loads, on transistors.
+Figures from the `signoff run` of every configuration in signoff/ at commit ccb5d9c, inside .ci/run in a fresh clone with an empty HOME on this machine (2026-12-26). The table is typed out by `python3 doc/results.py --folder build/signoff` from that run's reports. bitcell, decoder, replica, output_bit and core end SIGNOFF PASS. linestore and column end SIGNOFF OPEN, every open item on signoff/pending: the project's power budget, the read's bitline swing, and the column's two rows, which time the read with the sense-enable driver of control as a schematic. The core's tiles are drawn and every bench simulates their extractions; control, the header and the sequencer are schematics with estimated wire loads, on transistors. The core_trip row is from the CI run of commit 288b095, which gave the core its `rwl` pin and the core bench a load on it. That run gave every other figure the same as the run of ccb5d9c.
 
 | Row | Configuration | Limit | Worst | Corner | View | Status |
 |---|---|---|---|---|---|---|
@@ -90,14 +90,14 @@ Figures from the `signoff run` of every configuration in signoff/ at commit ccb5
 | decoder_wrong_row | decoder | at most 10 | 1.16651 % | fs_hot | extracted row decoder, extracted cells as loads | pass |
 | replica_trip | replica | at most 0.5 | 0.226739 ns | ss_cold | extracted replica | pass |
 | output_dout | output_bit | at most 0.55 | 0.411833 ns | ss_cold | extracted output bit | pass |
-| core_trip | core | at most 1.5 | 0.429408 ns | tt | extracted core | pass |
+| core_trip | core | at most 1.5 | 0.437081 ns | tt | extracted core | pass |
 | core_area | core | no limit | 10464.1 um2 |  | layout | stretch, measured |
 
 Read access at each corner (access bench, same run): tt 1.83 ns, ss_cold 2.84, ff_hot 1.44, sf_cold 2.54, fs_hot 2.28. The split at `sae` is 278 to 432 mV, and the read's bitline swing 529 to 768 mV. The write bench's least time from a written cell's flip to its wordline's fall is 0.77 ns at fs, 1.62 V, -40 C (8 samples), with no bit error there or at ss_cold. Wake-up takes 81.3 to 82.5 ns at 50 MHz at the five corners. The model reads 4.6 to 7.1% low on access time against the extracted read path over the two mismatch samples of every corner. Its split is about a third low, so its largest predicted bit-error probability, about 1e-50, leans to the safe side (datasheet, Behavioural model). The crossings of the specification's ranges outside the five corners (`make crossings`, rerun on the drawn core) are in the datasheet; all met, the closest being the in-rush at ff, 1.98 V, -40 C, 1.90 mA against 2 mA.
 
 The power row is 310 uW at tt against the specification's 400 uW. The read's wordline cut took the schematic read path from 292 to 284 uW, and the drawn decoder's, replica's and output bits' wires added 26 uW. The project's own budget of 250 uW is not met after three attempts, recorded in doc/failures.rst, and stays on signoff/pending. So does the read's bitline swing, 768 mV at ff_hot against the project's 600 mV, where the sense amplifier's kickback comes on top of the split.
 
-CI time: the whole of .ci/run took 1,653 s (27.6 minutes) on this machine's 8 cores, with the configurations run side by side, and 125.9 CPU-minutes (`/usr/bin/time`). That is within the 30 minutes but over the 120 CPU-minutes allowed, by 6. A run of commit 2097ac2, which changes only documents, the results script and its test since ccb5d9c, took 1,862 s (31.0 minutes) and 141.8 CPU-minutes on the same machine, with the same verdicts, so the run varies by about a tenth and is over both limits. The cuts made for the core's added runs are in doc/failures.rst (CI past its budget once the core was drawn): the column and decoder benches' lumped loads and the column bench's bisection, and coarser maximum time steps in the access, write, wakeup, power and store-and-return decks, each measured against the finer step. The first run with the drawn core had taken 30.5 minutes and 136 CPU-minutes, and a second, with more linestore jobs side by side, 19.6 minutes and 130 CPU-minutes, because five whole-macro runs at once contend for memory: a store-and-return run at tt took 487 s of CPU beside one other run, against about 570 s a run inside CI. The slowest bench was the store-and-return deck at sf_cold, about 12 minutes (from its run folder's file times), against its 60-minute time-out. By bench: macro 47.5 minutes over five corners, model 19.6 over ten runs, wakeup 9.3, write 8.7 over 16, retention 8.2, access 3.8, power 2.5, the two SNM benches 4.0, decoder 1.9 and the sequencer flow 0.9. The column's 200 runs took about 16 CPU-minutes, at 4 s to 5 s a run.
+CI time: the whole of .ci/run took 1,653 s (27.6 minutes) on this machine's 8 cores, with the configurations run side by side, and 125.9 CPU-minutes (`/usr/bin/time`). That is within the 30 minutes but over the 120 CPU-minutes allowed, by 6. A run of commit 2097ac2, which changes only documents, the results script and its test since ccb5d9c, took 1,862 s (31.0 minutes) and 141.8 CPU-minutes on the same machine, with the same verdicts, so the run varies by about a tenth and is over both limits. The cuts made for the core's added runs are in doc/failures.rst (CI past its budget once the core was drawn): the column and decoder benches' lumped loads and the column bench's bisection, and coarser maximum time steps in the access, write, wakeup, power and store-and-return decks, each measured against the finer step. The first run with the drawn core had taken 30.5 minutes and 136 CPU-minutes, and a second, with more linestore jobs side by side, 19.6 minutes and 130 CPU-minutes, because five whole-macro runs at once contend for memory: a store-and-return run at tt took 487 s of CPU beside one other run, against about 570 s a run inside CI. The slowest bench was the store-and-return deck at sf_cold, about 12 minutes (from its run folder's file times), against its 60-minute time-out. By bench: macro 47.5 minutes over five corners, model 19.6 over ten runs, wakeup 9.3, write 8.7 over 16, retention 8.2, access 3.8, power 2.5, the two SNM benches 4.0, decoder 1.9 and the sequencer flow 0.9. The column's 200 runs took about 16 CPU-minutes, at 4 s to 5 s a run. The run of commit 288b095, which changes no linestore bench, took 3,354 s (55.9 minutes) and 254 CPU-minutes on this machine later the same day, with the same verdicts, about twice both limits. Each bench took about twice its time in the run of ccb5d9c (the store-and-return deck at sf_cold 1,433 s), and the access deck at tt, run alone afterwards, took 67 s of CPU.
 
 ## Using it
 
