@@ -67,7 +67,7 @@ def test_unterminated_subcircuit_fails():
     with pytest.raises(ValueError):
         subcircuit(".subckt linestore a b\nx1 a b column\n", "linestore")
     with pytest.raises(ValueError):
-        subcircuit(top_level(), "nokit")
+        subcircuit(top_level(), "absent")
 
 
 def test_every_crossing_net_is_a_core_port():
